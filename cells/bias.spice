@@ -1,0 +1,23 @@
+*-------------------------------------------------------------------------------
+* bias.spice   Bias master, enable gating and VCTRL preset
+*-------------------------------------------------------------------------------
+.subckt bias IBIAS EN NBIAS VCTRL VDD VSS
+
+* enable inverter
+XIP  ENB  EN    VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ static level, minimum size
+XIN  ENB  EN    VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ static level, minimum size
+
+* master mirror, on while enabled
+XSM  IBIAS EN   NBIAS VSS sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ steers IBIAS into the master
+XMM  NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 20 uA, 5 uA per um at L = 1
+XPD  NBIAS ENB  VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ holds NBIAS low while disabled
+
+* tail replica, on while disabled
+XSR  IBIAS ENB  VREPL VSS sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ steers IBIAS into the replica
+XMR  VREPL VREPL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26  ps=2.26   $ tail width over 143, tail at 2.9 mA
+
+* preset switch
+XTN  VCTRL ENB  VREPL VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ transmission gate, NMOS side
+XTP  VCTRL EN   VREPL VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ transmission gate, PMOS side
+
+.ends bias

@@ -1,0 +1,155 @@
+==========================
+saccade-tank design review
+==========================
+
+1. Result
+=========
+
+The plan was reviewed before any design work by reviewers who had no part in it
+and were given only the specification and the plan. They worked cases by hand and
+ran no simulation. A second review of the plan, also by reading alone, added
+cases S1 to S5. Each case that held is listed below with its severity, the fix
+that the circuit or the measurement now carries, and the test or run that covers
+it. A covering run marked *not built* does not exist yet and is listed in
+signoff/pending.
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - 307 ohms is the coil's differential resistance and a current-limited pair
+       gives A = (2/pi) I R, so 1.8 mA gives 0.31 V, 5.8 dB under the setpoint.
+     - Blocks amplitude
+     - Pair, tail and Gm2 mirror sized for about 3.5 mA through the pair.
+     - amplitude_tt and supply_current rows (vco bench, in CI). The tail current
+       at each corner is not yet recorded.
+   * - 2
+     - With VCTRL parked at VSS the integrator needs 180 to 270 ns to reach the
+       tail threshold, so start-up takes 360 to 450 ns.
+     - Blocks start-up
+     - EN switch above the tail, VCTRL preset from a scaled tail replica while EN
+       is low, kick 5 ns after EN.
+     - startup row at all three corners (vco bench, in CI). The crossing run at ss
+       and 85 C is *not built*.
+   * - 3
+     - startup_ns, read against the envelope at 395 ns, could never exceed its
+       limit.
+     - Row could not fail
+     - Final amplitude taken as A_end/1.10, no value if the envelope moves by more
+       than 1% between 345 and 395 ns.
+     - tcltest cases with a slow start-up (no value) and a fast one (passes).
+   * - 4
+     - settle_ns passed a 75 ns tail (true 2% time 293 ns) and a motionless loop.
+     - False pass
+     - A_end extrapolated as a first-order tail through 600, 650 and 700 ns. No
+       value if the envelope is outside the band at 700 ns or has not settled by
+       650 ns, or if the loop moved less than half the expected step.
+     - tcltest cases with 75 ns and 150 ns tails and a motionless envelope (no
+       value) and a 40 ns tail (passes).
+   * - 5
+     - A 0.6 mA degenerated pair gave a proportional loop gain of 0.06 to 0.3, so
+       the Gm2 path was inert.
+     - Technique inert
+     - F defined as the proportional loop gain, Gm2 cell with a mirror gain of 25
+       into SRC and its balanced current subtracted (see S1).
+     - settling and overshoot rows at every corner (in CI), the vco bench with and
+       without the Gm2 path (README). make sweep-f and the model's fitted F are
+       *not built*.
+   * - 6
+     - At ss the followers sit near 0.65 V, so one of an NMOS Gm2 pair or a
+       pfet_01v8 OTA pair starves.
+     - No F path or no integrator at ss
+     - Both input pairs are pfet_01v8_lvt, the error network attenuates by 0.45 to
+       put ERRP and ERRN near 0.45 V at ss.
+     - offset bench prints the ERRP/ERRN common mode and the Gm2 tail voltage at
+       each corner. settling row at ss (in CI).
+   * - 7
+     - At ngspice's balanced operating point the OTA rails, so pm_deg read a
+       margin with no loop.
+     - Row meant nothing
+     - ota bench closes the OTA through the error network's source resistance with
+       the tail gate, C_int and 0.5 pF, bias at the setpoint VCTRL, no value near a
+       rail.
+     - integrator_stability at all three corners and a planted fault with the
+       Miller capacitor left out (in CI).
+   * - 8
+     - With channels on the tank and gates on VTUNE the oxide sees 2.08 V and
+       pushing equals the tuning gain.
+     - Reliability, tuning, pushing
+     - Varactor gates coupled through cap_mim_m3_1 and held at VSS, channels on
+       VTUNE, wells on VDD (see S2).
+     - tuning row at all corners, the pushing stretch row, and the project's row
+       varactor_stress (peak gate-to-channel voltage at most 1.95 V).
+   * - 9
+     - At ss with caps high a 130 fF step needs 293 fF of span, more than the
+       VDD-referenced C-V gave.
+     - Blocks tuning
+     - Bank step of 125 fF (three steps must exceed 1.2 times the fixed spread),
+       span of every code at least 146 fF + 1.13 step + 70 fF at ss and ff.
+     - tuning row at all corners (in CI). The crossing run with passives against
+       transistors is *not built*.
+   * - 10
+     - Twelve minutes buy about 1 us, too short for eight settled readings, and
+       the CI total was understated.
+     - Misread rows, CI time
+     - One start-up, each code held 150 ns, ramped over 200 ns and held, bench
+       minutes at 1.5 times the measured time.
+     - .ci/run prints each bench's wall time.
+
+The cases of the second review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With one drain into the mirror, F = 1 needs Gm2 = 1.21 mS, and any raise of
+       N or the cell current raises the balanced mirror output, which takes over
+       the whole tail.
+     - Loop unregulated or F too low
+     - The second drain is mirrored and subtracted ahead of the gain-25 mirror,
+       and a 20 uA source keeps the mirror live, so 0.5 mA flows at balance
+       whatever F is.
+     - vco bench at nominal F and F = 0 (README), settling rows at every corner.
+   * - S2
+     - Wells on VTUNE make a plain MOS capacitor whose C-V falls until inversion,
+       so the tuning curve reverses and cover_mhz could not see it.
+     - PLL can lock up at the range end
+     - Wells on VDD (inversion mode, monotonic at tt, ss and ff). cover_mhz counts
+       only the longest VTUNE range over which frequency falls.
+     - tuning row at all corners, tcltest cases on falling ranges. Pushing now
+       misses its stretch row and is printed as unmet.
+   * - S3
+     - One amp_dev_db value per tuning run cannot carry both the highest and the
+       lowest amplitude to the spread goal.
+     - Spread goal false pass
+     - The tuning post script prints one amp_dev_db line per hold (eight), and
+       every printed value is judged.
+     - tcltest cases with the extremes in both orders, amplitude_codes rows.
+   * - S4
+     - VREF entered after the detector pole and drove the Gm2 path directly, so
+       the budgeted loop overshot by over 30%.
+     - Overshoot row
+     - ERRP and ERRN have equal source resistance and input capacitance, and a
+       capacitor on ERRN gives VREF the detector and tank poles.
+     - overshoot row at every corner (in CI).
+   * - S5
+     - The OTA bench put both inputs at VCTRL, starving the input pair at ss and
+       flattering the phase margin.
+     - Stability row
+     - The bench holds the inputs at the ERRP/ERRN common mode with a level shift
+       in its feedback, and gives no value if the input pair's tail is starved.
+     - integrator_stability at all three corners (in CI).
