@@ -5,7 +5,7 @@ CONFIG  := signoff/saccade_tank.toml
 SIGNOFF := signoff
 CORNERS := ss tt ff
 
-.PHONY: all typ corners mc f0 test signoff lock layout pex model sweep-f datasheet clean
+.PHONY: all typ corners mc f0 blocks test signoff lock layout pex model sweep-f datasheet clean
 
 all: test signoff
 
@@ -34,6 +34,12 @@ f0:
 	    -e 's/^\.ends saccade_tank$$/.ends saccade_tank_f0/' \
 	    cells/saccade_tank.spice > build/sweeps/saccade_tank_f0.spice
 	$(SIGNOFF) sim sweeps/sweeps.toml vco_f0 --corner tt --out build/f0
+
+# block benches at tt, run while a block is designed
+blocks:
+	for bench in gm2_dc tank_caps_cv integrator_step; do \
+	    $(SIGNOFF) sim sweeps/sweeps.toml $$bench --corner tt --out build/blocks/$$bench || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -9,15 +9,16 @@ saccade-tank offset bench: detector, replica and integrator offset as amplitude 
 
 .param mode = 0
 .param amp  = 0.6
-.param vmid = 0.7
 
 * supplies
 VDD   vdd   0     {vdd}
 VBEN  vben  0     {vdd}
 
 * tank stand-in
-BTP   tp    0     v = {vdd} + (1-mode)*0.5*(v(vctrl)-vmid) + mode*0.5*amp*sin(2*pi*2.44e9*time)
-BTN   tn    0     v = {vdd} - (1-mode)*0.5*(v(vctrl)-vmid) - mode*0.5*amp*sin(2*pi*2.44e9*time)
+* The detector is full-wave, so the DC level vx = 0.3 + 0.3 (VCTRL - 0.9) stays
+* positive over the whole VCTRL range, which leaves one stable null.
+BTP   tp    0     v = {vdd} + (1-mode)*0.5*(0.3 + 0.3*(v(vctrl)-0.9)) + mode*0.5*amp*sin(2*pi*2.44e9*time)
+BTN   tn    0     v = {vdd} - (1-mode)*0.5*(0.3 + 0.3*(v(vctrl)-0.9)) - mode*0.5*amp*sin(2*pi*2.44e9*time)
 
 * blocks under test, each loaded by its next stage
 XBIAS ibias en nbias vctrl vdd 0           bias
@@ -42,13 +43,15 @@ set num_threads=1
 
 * DC null
 op
-let vx = v(vctrl) - 0.7
+let vx = 0.3 + 0.3*(v(vctrl) - 0.9)
 set vx_value = "$&vx"
 let errp_cm_v = 0.5*(v(errp) + v(errn))
 let gm2_tail_vsd_v = v(vdd) - v(xgm2.s1)
+let ota_tail_vsd_v = v(vdd) - v(xint.s)
 echo "vx_v = $&vx"
 echo "errp_cm_v = $&errp_cm_v"
 echo "gm2_tail_vsd_v = $&gm2_tail_vsd_v"
+echo "ota_tail_vsd_v = $&ota_tail_vsd_v"
 
 * detector gain of the same sample
 alterparam mode = 1
@@ -56,16 +59,17 @@ alterparam amp = 0.57
 reset
 tran 5p 20n 0 5p
 meas tran venv_low avg v(xdet.venv) from=12n to=20n
+set venv_low_value = "$&venv_low"
 alterparam amp = 0.63
 reset
 tran 5p 20n 0 5p
 meas tran venv_high avg v(xdet.venv) from=12n to=20n
-let k = (venv_high - venv_low)/0.06
+let k = (venv_high - $venv_low_value)/0.06
 echo "k_det = $&k"
 
 * offset referred to VENV, then to amplitude
 * vx of the typical corner without mismatch, from the offset bench itself.
-let offset_v = 0.5*($vx_value - 0.3)
+let offset_v = 0.5*($vx_value - 0.4687)
 let offset_mv = 1000*offset_v
 let amp_err_db = 20*log10(1 + offset_v/(k*0.6))
 echo "offset_mv = $&offset_mv"

@@ -14,7 +14,7 @@ XPD  NBIAS ENB  VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29 
 
 * tail replica, on while disabled
 XSR  IBIAS ENB  VREPL VSS sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ steers IBIAS into the replica
-XMR  VREPL VREPL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26  ps=2.26   $ tail width over 143, tail at 2.9 mA
+XMR  VREPL VREPL VSS VSS sky130_fd_pr__nfet_01v8 w=1.6  l=0.5  ad=0.464 as=0.464 pd=3.78  ps=3.78   $ tail width over 75, tail at 1.5 mA
 
 * preset switch
 XTN  VCTRL ENB  VREPL VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ transmission gate, NMOS side

@@ -36,7 +36,9 @@ The findings of the first review are listed in the following table.
        tail threshold, so start-up takes 360 to 450 ns.
      - Blocks start-up
      - EN switch above the tail, VCTRL preset from a scaled tail replica while EN
-       is low, kick 5 ns after EN.
+       is low, kick 5 ns after EN. The integrator's output stage joins about
+       33 ns after enable, so the Gm2 path starts the tank from the preset.
+       Start-up takes 53 to 81 ns over the three corners.
      - startup row at all three corners (vco bench, in CI). The crossing run at ss
        and 85 C is *not built*.
    * - 3
@@ -59,7 +61,9 @@ The findings of the first review are listed in the following table.
        the Gm2 path was inert.
      - Technique inert
      - F defined as the proportional loop gain, Gm2 cell with a mirror gain of 25
-       into SRC and its balanced current subtracted (see S1).
+       into SRC and its balanced current subtracted (see S1). N Gm2 is 28.9 mS at
+       tt, so F is about 0.8, short of 1, and the integrator's own compensation
+       zero adds a proportional term of similar weight.
      - settling and overshoot rows at every corner (in CI), the vco bench with and
        without the Gm2 path (README). make sweep-f and the model's fitted F are
        *not built*.
@@ -121,8 +125,8 @@ The cases of the second review are listed in the following table.
        the whole tail.
      - Loop unregulated or F too low
      - The second drain is mirrored and subtracted ahead of the gain-25 mirror,
-       and a 20 uA source keeps the mirror live, so 0.5 mA flows at balance
-       whatever F is.
+       and a 20 uA source keeps the mirror live, so the balanced output (1.08 mA
+       at tt, gm2_dc bench) no longer grows with the cell current.
      - vco bench at nominal F and F = 0 (README), settling rows at every corner.
    * - S2
      - Wells on VTUNE make a plain MOS capacitor whose C-V falls until inversion,

@@ -1,0 +1,60 @@
+* -----------------------------------------------------------------------------
+* integrator.spice: two-stage Miller OTA integrating ERRP-ERRN onto VCTRL
+* -----------------------------------------------------------------------------
+.subckt integrator ERRP ERRN VCTRL NBIAS VDD VSS
+
+* -----------------------------------------------------------------------------
+* Bias
+* -----------------------------------------------------------------------------
+XMNB  PB    NBIAS VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 10 uA from NBIAS
+XMPB  PB    PB    VDD  VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ PMOS reference
+XRL   PB    PL    VSS       sky130_fd_pr__res_high_po   w=0.35 l=50                                        $ isolates PB from load kick
+
+* -----------------------------------------------------------------------------
+* Input stage
+* -----------------------------------------------------------------------------
+XMT   S     PB    VDD  VDD  sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 32 uA tail
+XM1   D     ERRP  S    VDD  sky130_fd_pr__pfet_01v8_lvt w=160  l=1    ad=46.4  as=46.4  pd=320.58 ps=320.58 $ 160 um2 for offset
+XM2   X     ERRN  S    VDD  sky130_fd_pr__pfet_01v8_lvt w=160  l=1    ad=46.4  as=46.4  pd=320.58 ps=320.58 $ 160 um2 for offset
+XMC3  D     D     F3   VSS  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58  $ self-biased cascode
+XMC4  X     D     F    VSS  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58  $ current buffer for C_int
+XM3   F3    D     VSS  VSS  sky130_fd_pr__nfet_01v8     w=15   l=4    ad=4.35  as=4.35  pd=30.58  ps=30.58  $ low gm/Id for offset
+XM4   F     D     VSS  VSS  sky130_fd_pr__nfet_01v8     w=15   l=4    ad=4.35  as=4.35  pd=30.58  ps=30.58  $ low gm/Id for offset
+
+* -----------------------------------------------------------------------------
+* Output stage and integrating capacitor
+* -----------------------------------------------------------------------------
+XM6   VCTRL X     S6   VSS  sky130_fd_pr__nfet_01v8     w=20   l=1    ad=5.8   as=5.8   pd=40.58  ps=40.58  $ gate level matches D
+XS6   S6    END   VSS  VSS  sky130_fd_pr__nfet_01v8     w=10   l=0.15 ad=2.9   as=2.9   pd=20.58  ps=20.58  $ under 10 mV drop
+XML   VCTRL PL    SL   VDD  sky130_fd_pr__pfet_01v8     w=40   l=0.5  ad=11.6  as=11.6  pd=80.58  ps=80.58  $ 68 uA load
+XSL   SL    ENDB  VDD  VDD  sky130_fd_pr__pfet_01v8     w=20   l=0.15 ad=5.8   as=5.8   pd=40.58  ps=40.58  $ 15 mV drop
+XCI   FZ    VCTRL           sky130_fd_pr__cap_mim_m3_1  w=25   l=25                                        $ C_int 1.27 pF
+XRZ   F     FZ    VSS       sky130_fd_pr__res_high_po   w=0.35 l=1                                         $ 2 kohm lead zero
+
+* -----------------------------------------------------------------------------
+* Enable detect and start-up delay
+* -----------------------------------------------------------------------------
+XMEP  ENB   NBIAS VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.12  as=0.12  pd=1.42   ps=1.42   $ weak pull-up
+XMEN  ENB   NBIAS VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 5 uA pull-down
+XMIP  EN    ENB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMIN  EN    ENB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
+XRD   EN    ENR   VSS       sky130_fd_pr__res_high_po   w=0.35 l=101                                       $ 100 kohm
+XCD   VSS   ENR   VSS  VSS  sky130_fd_pr__nfet_01v8     w=8    l=8    ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 0.5 pF, about 33 ns delay
+XMAP  ENA   ENR   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMAN  ENA   ENR   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
+XMBP  END   ENA   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMBN  END   ENA   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
+XMCP  ENDB  END   VDD  VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMCN  ENDB  END   VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* -----------------------------------------------------------------------------
+* Off-state and start-up switches
+* -----------------------------------------------------------------------------
+* X is tied to D until the output stage is switched in, so M6 starts at the
+* gate level of its operating point and VCTRL keeps the preset.
+XKPB  PB    EN    VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
+XKD   D     ENB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
+XKF   F     ENB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
+XKXD  X     ENDB  D    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+.ends integrator

@@ -1,0 +1,151 @@
+# saccade-tank
+
+saccade-tank is a 2.44 GHz LC VCO hard macro on SKY130 for a low-power radio
+transceiver. An NMOS cross-coupled pair drives a differential tank made of an
+off-core 2 nH coil, AC-coupled pfet_01v8 inversion-mode varactors and a 2-bit
+cap_mim_m3_1 bank. The amplitude loop uses loss-control feedback. A peak detector
+and its replica measure the envelope, a two-stage Miller OTA integrates the error
+onto the tail gate VCTRL, and a degenerated Gm2 cell feeds the same error straight
+into the tail current through a mirror of gain 25, so the detected amplitude also
+acts on the tank's loss at once.
+
+```
+                 VDD (coil centre tap)
+                  |
+      +---- coil 2 nH, Q 10 (off core, in benches) ----+
+      |                                                |
+     TP ----+--------------+---------------+---------- TN
+            |              |               |
+        core_pair      tank_caps        env_det ---- ERRP, ERRN ----+--------------+
+        pair, tail,    varactors,       followers,                  |              |
+        EN switch      MIM bank         replica,               integrator      gm2_cell
+            |              |            error network          Miller OTA      PMOS pair,
+           SRC <-----------|-------------------------------------|--- 25 x i ---LVT mirror
+            |         VTUNE, B1:B0                               |
+        tail gate = VCTRL <--------------------------------------+
+                                 bias: IBIAS master, EN gating, VCTRL preset
+```
+
+## 1. Use
+
+Two commands do all the set-up and checking on a fresh machine:
+
+    make typ      # the whole VCO at typical, 700 ns from enable with a 10% reference step
+    make test     # the measurement package's tests
+
+`make corners` runs the same transient at ss, tt and ff, `make mc` the 30-sample
+mismatch run of the offset bench, `make f0` the vco bench with the Gm2 path held
+off, and `make signoff` the whole sign-off. `make layout`, `make pex`,
+`make model`, `make sweep-f` and `make datasheet` fail with a message, because
+those parts are not built yet.
+
+The project needs these tools, which the machine provides:
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
+| ngspice | every bench, with the SKY130 models of the PDK |
+| tclsh, tcllib, tcltest | the measurement package in meas/ and its tests |
+
+.ci/run installs tclsh and tcllib from Debian where they are missing, runs
+`make test`, then `signoff run signoff/saccade_tank.toml`, and prints
+signoff/pending and each bench's wall time.
+
+## 2. Pins
+
+The macro's pins are listed below. The coil, the loads and the source impedances
+belong to the benches.
+
+| Pin | Direction | Use |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| TP, TN | analog inout | coil ends and LO outputs, common mode at VDD |
+| VTUNE | analog in | 0.2 to 1.6 V, frequency falls as VTUNE rises |
+| B1, B0 | static in | bank code, 1 adds about 125 fF per LSB |
+| EN | static in | high runs the macro, low turns every branch off |
+| IBIAS | analog in | 20 uA sunk, from a source of at least 1 MOhm |
+| VREF | analog in | 0.60 V for the 0.6 V peak differential setpoint, through 1 kOhm |
+| VCTRL | analog out | tail gate, for a slaved Q-enhanced filter |
+
+## 3. Results
+
+All figures below are from the schematic with junction areas and wire-load
+estimates, none from an extracted layout or the model, which do not exist yet.
+They come from the sign-off run `signoff run signoff/saccade_tank.toml` of the
+sources as committed, at the ss, tt and ff corners of the specification; the
+mismatch row is 30 fixed-seed samples at tt. The table gives each row at its worst corner.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| oscillation_tt, freq_ghz | 2.400 to 2.4835 GHz | 2.4426 | | | met |
+| amplitude_tt, amp_dev_db | -1 to 1 dB | 0.026 | | | met |
+| amplitude, amp_dev_db | -1 to 1 dB | 0.026 | -0.598 | 0.442 | met |
+| amplitude_codes, tuning amp_dev_db | -1 to 1 dB | 0.373 to 0.947 | 0.045 to 1.066 | 0.471 to 0.724 | missed at ss |
+| amplitude_mismatch, sigma of amp_err_db | at most 0.333 dB | 0.248 | | | met |
+| amplitude_spread_db (goal) | at most 1.0 dB | 1.78 | | | missed |
+| tuning, cover_mhz | at least 0 MHz | 68.7 | 80.0 | 86.2 | met |
+| settling, settle_ns | at most 250 ns | 44.6 | 60.5 | 44.2 | met, and the 100 ns stretch row |
+| overshoot, overshoot_pct | at most 20% | 0.004 | 0.004 | 0.014 | met |
+| startup, startup_ns | at most 400 ns | 55.5 | 81.2 | 53.1 | met |
+| integrator_stability, pm_deg | at least 45 deg | 62.5 | 73.4 | 57.0 | met |
+| hd3, hd3_dbc | at most -30 dBc | -37.6 | -38.1 | -40.2 | met |
+| supply_current, idd_ma | at most 7 mA | 3.66 | | | met |
+| pushing, mhz_per_v (stretch) | at most 30 MHz/V | 56.2 | | | missed |
+| model_agreement | at most 20% | | | | not built |
+| varactor_stress, vg_peak_v (project row) | at most 1.95 V | 1.872 | 1.874 | 1.864 | met |
+
+The rows that are not met, and every part of the specification that is not built
+yet, are listed in signoff/pending, which CI prints.
+
+The technique was compared on transistors at tt with `make typ` and `make f0`.
+Both runs are of the schematic at tt. With the Gm2 path at its nominal weight
+the envelope settles in 44.6 ns with 0.004% overshoot and starts up in 55.5 ns.
+With both Gm2 inputs on ERRN (F = 0, same standing current) it settles in 34.8 ns
+with 0.005% overshoot and starts up in 60.9 ns. The Gm2 path therefore does not
+speed settling at tt in this first circuit, because the integrator's
+compensation zero already gives it a proportional term of similar weight (see
+doc/design_failures.rst, item 9). From block benches at tt, N Gm2 is 28.9 mS
+(gm2_dc bench, `make blocks`), k is 0.364 and a is 0.45 (offset bench), so with the
+plan's K of 172 ohm the proportional loop gain F is about 0.8, short of the
+plan's 1.
+
+## 4. Benches
+
+| Bench | Deck | What it runs |
+|---|---|---|
+| vco | benches/vco.sp | whole macro, 700 ns from EN, VREF up by 10% at 400 ns |
+| tuning | benches/tuning.sp | whole macro, each bank code in turn, VTUNE held at 0.2 V, ramped to 1.6 V and held |
+| offset | benches/offset.sp | DC null of detector, error network and integrator, then a 20 ns detector transient for k |
+| ota | benches/ota.sp | the OTA closed through the error network's source resistance, loaded as in the macro |
+| pushing | benches/pushing.sp | whole macro at tt, VDD stepped by 50 mV with a 1 ns edge |
+
+The figures are computed by the Tcl package in meas/ from the raw files, as
+defined in doc/measurements.rst. The block benches benches/tank_caps_cv.sp and
+benches/integrator_step.sp are run by hand while a block is designed.
+
+## 5. Run notes
+
+The sign-off run above took about 7 minutes of wall time on 8 cores. Its bench
+times, from .ci/bench_times.tcl, are listed below.
+
+| Bench | Runs | Longest run (s) | All runs (s) |
+|---|---|---|---|
+| vco | 3 | 127 | 375 |
+| tuning | 3 | 310 | 914 |
+| offset | 30 | 9 | 217 |
+| ota | 3 | 1 | 3 |
+| pushing | 1 | 61 | 61 |
+
+The offset bench was also run once at each corner without mismatch
+(`signoff sim signoff/saccade_tank.toml offset --samples 0`). The ERRP/ERRN common
+mode is 0.530 V at tt, 0.445 V at ss and 0.616 V at ff. The Gm2 cell's tail has
+0.91, 0.61 and 1.20 V across it, and the OTA's tail 0.65, 0.42 and 0.89 V.
+
+The supply current is 3.66 mA at tt. The tail current at each corner is not
+recorded yet. The start-up peak of the envelope is about 1.0 V peak differential
+at tt (vco bench), reached about 25 ns after EN.
+
+The coil model in benches/coil.spice is two uncoupled 1 nH halves with 307 ohm
+across TP and TN. Its common-mode inductance (0.5 nH) is larger than a coupled
+centre-tapped coil's, which raises the second-harmonic common mode that the
+detector reads and so the spread of amplitude over code and VTUNE.
