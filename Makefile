@@ -37,7 +37,7 @@ f0:
 
 # block benches at tt, run while a block is designed
 blocks:
-	for bench in gm2_dc tank_caps_cv integrator_step; do \
+	for bench in tank_caps_cv integrator_step; do \
 	    $(SIGNOFF) sim sweeps/sweeps.toml $$bench --corner tt --out build/blocks/$$bench || exit 1; \
 	done
 

@@ -12,20 +12,24 @@ VEN   en    0     {vdd}
 XBIAS ibias en nbias vctrl vdd 0  bias
 CLVC  vctrl 0     0.5p
 
-* error inputs at the tt common mode, SRC at its running level
-VEP   errp  0     0.53
-VEN2  errn  0     0.53
+* error inputs
+* The common mode follows the supply as the offset bench finds it: 0.445 V at
+* 1.62 V, 0.53 V at 1.8 V and 0.615 V at 1.98 V. SRC sits at its running level.
+.param vcm = {0.53 + (vdd - 1.8) * 0.475}
+VEP   errp  errn  0
+VEN2  errn  0     {vcm}
 VSRC  src   0     0.95
 XGM2  errp errn src nbias vdd 0  gm2_cell
 
 .control
 set num_threads=1
-dc VEP 0.33 0.73 0.005
+* ERRP - ERRN around the common mode
+dc VEP -0.2 0.2 0.005
 let isrc_ma = -i(vsrc)*1000
-meas dc i_balance_ma find isrc_ma at=0.53
+meas dc i_balance_ma find isrc_ma at=0
 meas dc i_max_ma max isrc_ma
 let slope = deriv(isrc_ma)
-meas dc slope_balance find slope at=0.53
+meas dc slope_balance find slope at=0
 let n_gm2 = -slope_balance
 echo "i_balance_ma = $&i_balance_ma"
 echo "i_max_ma = $&i_max_ma"

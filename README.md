@@ -93,6 +93,7 @@ mismatch row is 30 fixed-seed samples at tt. The table gives each row at its wor
 | pushing, mhz_per_v (stretch) | at most 30 MHz/V | 56.2 | | | missed |
 | model_agreement | at most 20% | | | | not built |
 | varactor_stress, vg_peak_v (project row) | at most 1.95 V | 1.872 | 1.874 | 1.864 | met |
+| gm2_balance, i_balance_ma (project row) | at most 1.75 mA | 1.08 | 0.74 | 1.28 | met, from a separate gm2_dc run at each corner |
 
 The rows that are not met, and every part of the specification that is not built
 yet, are listed in signoff/pending, which CI prints.
@@ -105,7 +106,7 @@ with 0.005% overshoot and starts up in 60.9 ns. The Gm2 path therefore does not
 speed settling at tt in this first circuit, because the integrator's
 compensation zero already gives it a proportional term of similar weight (see
 doc/design_failures.rst, item 9). From block benches at tt, N Gm2 is 28.9 mS
-(gm2_dc bench, `make blocks`), k is 0.364 and a is 0.45 (offset bench), so with the
+(gm2_dc bench; 27.6 mS at ss and 25.5 mS at ff), k is 0.364 and a is 0.45 (offset bench), so with the
 plan's K of 172 ohm the proportional loop gain F is about 0.8, short of the
 plan's 1.
 
@@ -118,6 +119,7 @@ plan's 1.
 | offset | benches/offset.sp | DC null of detector, error network and integrator, then a 20 ns detector transient for k |
 | ota | benches/ota.sp | the OTA closed through the error network's source resistance, loaded as in the macro |
 | pushing | benches/pushing.sp | whole macro at tt, VDD stepped by 50 mV with a 1 ns edge |
+| gm2_dc | benches/gm2_dc.sp | Gm2 cell with the bias block, output current into SRC against the error |
 
 The figures are computed by the Tcl package in meas/ from the raw files, as
 defined in doc/measurements.rst. The block benches benches/tank_caps_cv.sp and
