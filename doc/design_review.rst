@@ -122,15 +122,18 @@ The cases of the second review are listed in the following table.
    * - S1
      - With one drain into the mirror, F = 1 needs Gm2 = 1.21 mS, and any raise of
        N or the cell current raises the balanced mirror output, which takes over
-       the whole tail.
+       the whole tail. Worked by hand; the plan's one-drain cell was not
+       simulated.
      - Loop unregulated or F too low
      - The second drain is mirrored and subtracted ahead of the gain-25 mirror,
        and a 20 uA source keeps the mirror live, so the balanced output (1.08 mA
        at tt, gm2_dc bench) no longer grows with the cell current.
-     - vco bench at nominal F and F = 0 (README), settling rows at every corner.
+     - The project's row gm2_balance (at most 1.75 mA, half the pair current, at
+       every corner), the vco bench at nominal F and F = 0 (README).
    * - S2
      - Wells on VTUNE make a plain MOS capacitor whose C-V falls until inversion,
-       so the tuning curve reverses and cover_mhz could not see it.
+       so the tuning curve reverses and cover_mhz could not see it. Shown at ss in
+       the tank_caps bench: 1891 fF at 0.2 V falls to 1876 fF at 0.5 V.
      - PLL can lock up at the range end
      - Wells on VDD (inversion mode, monotonic at tt, ss and ff). cover_mhz counts
        only the longest VTUNE range over which frequency falls.
@@ -145,14 +148,18 @@ The cases of the second review are listed in the following table.
      - tcltest cases with the extremes in both orders, amplitude_codes rows.
    * - S4
      - VREF entered after the detector pole and drove the Gm2 path directly, so
-       the budgeted loop overshot by over 30%.
+       the budgeted loop overshot by over 30%. Shown at tt: with the ERRN
+       capacitor removed the vco bench overshoots by 22.0%, against 0.004% with
+       it.
      - Overshoot row
      - ERRP and ERRN have equal source resistance and input capacitance, and a
        capacitor on ERRN gives VREF the detector and tank poles.
      - overshoot row at every corner (in CI).
    * - S5
      - The OTA bench put both inputs at VCTRL, starving the input pair at ss and
-       flattering the phase margin.
+       flattering the phase margin. Shown at ss: with the inputs at 0.9 V the
+       pair's tail keeps 67 mV and the unity-gain frequency falls from 46 to
+       25 MHz, so the margin reads about 80 degrees.
      - Stability row
      - The bench holds the inputs at the ERRP/ERRN common mode with a level shift
        in its feedback, and gives no value if the input pair's tail is starved.

@@ -62,7 +62,7 @@ belong to the benches.
 | TP, TN | analog inout | coil ends and LO outputs, common mode at VDD |
 | VTUNE | analog in | 0.2 to 1.6 V, frequency falls as VTUNE rises |
 | B1, B0 | static in | bank code, 1 adds about 125 fF per LSB |
-| EN | static in | high runs the macro, low turns every branch off |
+| EN | static in | high runs the macro, low turns it off and presets VCTRL (the disabled current is not characterized yet) |
 | IBIAS | analog in | 20 uA sunk, from a source of at least 1 MOhm |
 | VREF | analog in | 0.60 V for the 0.6 V peak differential setpoint, through 1 kOhm |
 | VCTRL | analog out | tail gate, for a slaved Q-enhanced filter |
@@ -71,9 +71,9 @@ belong to the benches.
 
 All figures below are from the schematic with junction areas and wire-load
 estimates, none from an extracted layout or the model, which do not exist yet.
-They come from the sign-off run `signoff run signoff/saccade_tank.toml` of the
-sources as committed, at the ss, tt and ff corners of the specification; the
-mismatch row is 30 fixed-seed samples at tt. The table gives each row at its worst corner.
+They come from the sign-off run `signoff run signoff/saccade_tank.toml` made by
+.ci/run on the sources as committed, at the ss, tt and ff corners of the specification; the
+mismatch row is 30 fixed-seed samples at tt. The table gives each row at each corner that it runs at.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -127,16 +127,18 @@ benches/integrator_step.sp are run by hand while a block is designed.
 
 ## 5. Run notes
 
-The sign-off run above took about 7 minutes of wall time on 8 cores. Its bench
-times, from .ci/bench_times.tcl, are listed below.
+A run of .ci/run on a clean clone with an empty HOME took 307 s of wall time on
+8 cores and ended SIGNOFF OPEN. Its bench times, from .ci/bench_times.tcl, are
+listed below.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| vco | 3 | 127 | 375 |
-| tuning | 3 | 310 | 914 |
-| offset | 30 | 9 | 217 |
-| ota | 3 | 1 | 3 |
-| pushing | 1 | 61 | 61 |
+| vco | 3 | 117 | 342 |
+| tuning | 3 | 287 | 849 |
+| offset | 30 | 8 | 187 |
+| ota | 3 | 1 | 2 |
+| pushing | 1 | 60 | 60 |
+| gm2_dc | 3 | 1 | 2 |
 
 The offset bench was also run once at each corner without mismatch
 (`signoff sim signoff/saccade_tank.toml offset --samples 0`). The ERRP/ERRN common
