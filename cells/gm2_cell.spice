@@ -21,8 +21,8 @@ XMA  D2   D2    VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=16   l=0.5  ad=4.64 as=4.
 XMB  D1   D2    VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=16   l=0.5  ad=4.64 as=4.64 pd=32.58  ps=32.58   $ removes i2 from D1
 XMD  D1   PB    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=1    ad=2.32 as=2.32 pd=16.58  ps=16.58   $ 20 uA keeps the mirror live at balance
 
-* mirror into the tail, gain 25
+* mirror into the tail, gain 27.5
 XMI  D1   D1    VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=16   l=0.5  ad=4.64 as=4.64 pd=32.58  ps=32.58   $ mirror input
-XMO  SRC  D1    VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=400  l=0.5  ad=116  as=116  pd=800.58 ps=800.58  $ N = 25, 0.5 mA at balance
+XMO  SRC  D1    VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=440  l=0.5  ad=127.6 as=127.6 pd=880.58 ps=880.58 $ N = 27.5 for F of 1 at tt
 
 .ends gm2_cell

@@ -24,7 +24,7 @@ turned the tail off and the oscillation died for 60 ns. Four changes fixed it.
 The hold capacitor is 1 pF, which releases 0.5 V in about 15 ns. The integrator
 keeps its output stage switched out for about 33 ns after enable, so VCTRL holds
 the preset while the Gm2 path starts the tank. The preset sets 1.5 mA rather than
-2.9 mA. The start-up peak is now about 1.0 V peak differential.
+2.9 mA. The start-up peak is now 1.09 V peak differential at tt and ff.
 
 3. Gm2 cell without headroom
 ============================
@@ -80,12 +80,13 @@ probes the pin only for the varactor stress.
 9. Proportional path that does not speed settling
 =================================================
 
-At tt the vco bench settles in 44.6 ns with the Gm2 path on and in 34.8 ns with
-it held off (make f0), and the envelope rings once at about 100 MHz with it on.
-The integrator's current-buffer compensation has a lead zero near 20 MHz, above
-which VCTRL follows the error with a gain of about 1.7 V/V, so the integrator
-already carries a proportional term of about the same weight as the Gm2 path
-(N Gm2 = 27.6 mS). The two add to a proportional gain near 2, whose crossover
-meets the envelope, detector and error-network poles. This is open: the sweep of
-settling against F is not built yet, and the split of proportional gain between
-the two paths is to be set from it.
+At tt the vco bench settles in 45.1 ns with the Gm2 path on (F = 1.06) and in
+35.3 ns with it held off (make f0), and the envelope rings once at about 100 MHz
+with it on. The integrator's current-buffer compensation has a lead zero near
+20 MHz, above which VCTRL follows the error with a gain of about 1.7 V/V, so the
+integrator already carries a proportional term of about the same weight as the
+Gm2 path. The two add to a proportional gain near 2, whose crossover meets the
+envelope, detector and error-network poles. A first attempt to cure it by halving
+the error network's resistance made both cases slower (64.9 ns and 49.3 ns) and
+was undone. This is open: the sweep of settling against F is not built yet, and
+the split of proportional gain between the two paths is to be set from it.

@@ -60,9 +60,9 @@ The findings of the first review are listed in the following table.
      - A 0.6 mA degenerated pair gave a proportional loop gain of 0.06 to 0.3, so
        the Gm2 path was inert.
      - Technique inert
-     - F defined as the proportional loop gain, Gm2 cell with a mirror gain of 25
-       into SRC and its balanced current subtracted (see S1). N Gm2 is 28.9 mS at
-       tt, so F is about 0.8, short of 1, and the integrator's own compensation
+     - F defined as the proportional loop gain, Gm2 cell with a mirror gain of
+       27.5 into SRC and its balanced current subtracted (see S1). F is 1.06 at
+       tt, 1.01 at ss and 0.91 at ff (README). The integrator's own compensation
        zero adds a proportional term of similar weight.
      - settling and overshoot rows at every corner (in CI), the vco bench with and
        without the Gm2 path (README). make sweep-f and the model's fitted F are
@@ -125,9 +125,9 @@ The cases of the second review are listed in the following table.
        the whole tail. Worked by hand; the plan's one-drain cell was not
        simulated.
      - Loop unregulated or F too low
-     - The second drain is mirrored and subtracted ahead of the gain-25 mirror,
-       and a 20 uA source keeps the mirror live, so the balanced output (1.08 mA
-       at tt, gm2_dc bench) no longer grows with the cell current.
+     - The second drain is mirrored and subtracted ahead of the gain-27.5
+       mirror, and a 20 uA source keeps the mirror live, so the balanced output
+       (1.19 mA at tt, gm2_dc bench) no longer grows with the cell current.
      - The project's row gm2_balance (at most 1.75 mA, half the pair current, at
        every corner), the vco bench at nominal F and F = 0 (README).
    * - S2

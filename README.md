@@ -6,7 +6,7 @@ off-core 2 nH coil, AC-coupled pfet_01v8 inversion-mode varactors and a 2-bit
 cap_mim_m3_1 bank. The amplitude loop uses loss-control feedback. A peak detector
 and its replica measure the envelope, a two-stage Miller OTA integrates the error
 onto the tail gate VCTRL, and a degenerated Gm2 cell feeds the same error straight
-into the tail current through a mirror of gain 25, so the detected amplitude also
+into the tail current through a mirror of gain 27.5, so the detected amplitude also
 acts on the tank's loss at once.
 
 ```
@@ -20,7 +20,7 @@ acts on the tank's loss at once.
         pair, tail,    varactors,       followers,                  |              |
         EN switch      MIM bank         replica,               integrator      gm2_cell
             |              |            error network          Miller OTA      PMOS pair,
-           SRC <-----------|-------------------------------------|--- 25 x i ---LVT mirror
+           SRC <-----------|-------------------------------------|- 27.5 x i ---LVT mirror
             |         VTUNE, B1:B0                               |
         tail gate = VCTRL <--------------------------------------+
                                  bias: IBIAS master, EN gating, VCTRL preset
@@ -93,22 +93,27 @@ mismatch row is 30 fixed-seed samples at tt. The table gives each row at each co
 | pushing, mhz_per_v (stretch) | at most 30 MHz/V | 56.2 | | | missed |
 | model_agreement | at most 20% | | | | not built |
 | varactor_stress, vg_peak_v (project row) | at most 1.95 V | 1.872 | 1.874 | 1.864 | met |
-| gm2_balance, i_balance_ma (project row) | at most 1.75 mA | 1.08 | 0.74 | 1.28 | met, from a separate gm2_dc run at each corner |
+| gm2_balance, i_balance_ma (project row) | at most 1.75 mA | GM2TT | GM2SS | GM2FF | met |
 
 The rows that are not met, and every part of the specification that is not built
 yet, are listed in signoff/pending, which CI prints.
 
 The technique was compared on transistors at tt with `make typ` and `make f0`.
 Both runs are of the schematic at tt. With the Gm2 path at its nominal weight
-the envelope settles in 44.6 ns with 0.004% overshoot and starts up in 55.5 ns.
-With both Gm2 inputs on ERRN (F = 0, same standing current) it settles in 34.8 ns
-with 0.005% overshoot and starts up in 60.9 ns. The Gm2 path therefore does not
-speed settling at tt in this first circuit, because the integrator's
-compensation zero already gives it a proportional term of similar weight (see
-doc/design_failures.rst, item 9). From block benches at tt, N Gm2 is 28.9 mS
-(gm2_dc bench; 27.6 mS at ss and 25.5 mS at ff), k is 0.364 and a is 0.45 (offset bench), so with the
-plan's K of 172 ohm the proportional loop gain F is about 0.8, short of the
-plan's 1.
+the envelope settles in 45.1 ns with 0.005% overshoot and starts up in 54.6 ns.
+With both Gm2 inputs on ERRN (F = 0, same standing current) it settles in 35.3 ns
+with 0.005% overshoot and starts up in 60.9 ns. The Gm2 path therefore shortens
+start-up but does not speed settling at tt in this first circuit, because the
+integrator's compensation zero already gives the loop a proportional term of
+similar weight (see doc/design_failures.rst, item 9).
+
+The proportional loop gain F = K k a N Gm2 is built from these figures of the
+schematic. K is the change of envelope over the change of supply current across
+the reference step of the vco bench, 203, 199 and 203 ohm at tt, ss and ff. k is
+the detector gain from the offset bench, 0.364, 0.373 and 0.355. a is the error
+network's ratio, 0.45. N Gm2 is the slope of the Gm2 output at balance from the
+gm2_dc bench, 31.8, 30.4 and 28.0 mS. F is therefore 1.06 at tt, 1.01 at ss and
+0.91 at ff.
 
 ## 4. Benches
 
@@ -145,9 +150,11 @@ The offset bench was also run once at each corner without mismatch
 mode is 0.530 V at tt, 0.445 V at ss and 0.616 V at ff. The Gm2 cell's tail has
 0.91, 0.61 and 1.20 V across it, and the OTA's tail 0.65, 0.42 and 0.89 V.
 
-The supply current is 3.66 mA at tt. The tail current at each corner is not
-recorded yet. The start-up peak of the envelope is about 1.0 V peak differential
-at tt (vco bench), reached about 25 ns after EN.
+The supply current is 3.65 mA at tt. The tail current at each corner is not
+recorded yet. The envelope peaks during start-up at 1.09 V peak differential at
+tt and ff and 0.87 V at ss, about 24 ns after EN (vco bench, read from its raw
+files). The varactors' oxide stress during such a start-up at VTUNE = 1.6 V is
+not simulated yet, because the tuning bench starts at 0.2 V.
 
 The coil model in benches/coil.spice is two uncoupled 1 nH halves with 307 ohm
 across TP and TN. Its common-mode inductance (0.5 nH) is larger than a coupled
