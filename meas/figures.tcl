@@ -154,7 +154,17 @@ proc meas::tail_value {envelope windows} {
     expr {($y1 * $y3 - $y2 * $y2) / $denominator}
 }
 
-# Settling time and overshoot after the reference step.
+# band entry between a point outside the band and the next
+proc meas::band_entry {times values index target band} {
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set a_out [lindex $values $index]
+    set a_in  [lindex $values $index+1]
+    set level [expr {$a_out > $target ? $target + $band : $target - $band}]
+    expr {$t0 + ($level - $a_out) * ($t1 - $t0) / ($a_in - $a_out)}
+}
+
+# settling time and overshoot after the reference step
 proc meas::step_response {envelope a0 a_end} {
     variable vco
     set none [dict create settle_ns nan overshoot_pct nan]
@@ -188,12 +198,7 @@ proc meas::step_response {envelope a0 a_end} {
         return [dict create settle_ns 0.0 overshoot_pct $overshoot]
     }
 
-    set t0 [lindex $times $last_out]
-    set t1 [lindex $times $last_out+1]
-    set a_out [lindex $values $last_out]
-    set a_in  [lindex $values $last_out+1]
-    set level [expr {$a_out > $a_end ? $a_end + $band : $a_end - $band}]
-    set crossing [expr {$t0 + ($level - $a_out) * ($t1 - $t0) / ($a_in - $a_out)}]
+    set crossing [band_entry $times $values $last_out $a_end $band]
     if {$crossing > $confirm} {
         return $unsettled
     }
@@ -253,12 +258,7 @@ proc meas::startup {envelope enable a_final} {
         return nan
     }
 
-    set t0 [lindex $times $last_out]
-    set t1 [lindex $times $last_out+1]
-    set a_out [lindex $values $last_out]
-    set a_in  [lindex $values $last_out+1]
-    set level [expr {$a_out > $a_final ? $a_final + $band : $a_final - $band}]
-    set crossing [expr {$t0 + ($level - $a_out) * ($t1 - $t0) / ($a_in - $a_out)}]
+    set crossing [band_entry $times $values $last_out $a_final $band]
     if {$crossing < $enable} {
         return nan
     }

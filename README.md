@@ -77,23 +77,23 @@ mismatch row is 30 fixed-seed samples at tt. The table gives each row at each co
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| oscillation_tt, freq_ghz | 2.400 to 2.4835 GHz | 2.4426 | | | met |
-| amplitude_tt, amp_dev_db | -1 to 1 dB | 0.026 | | | met |
-| amplitude, amp_dev_db | -1 to 1 dB | 0.026 | -0.598 | 0.442 | met |
-| amplitude_codes, tuning amp_dev_db | -1 to 1 dB | 0.373 to 0.947 | 0.045 to 1.066 | 0.471 to 0.724 | missed at ss |
+| oscillation_tt, freq_ghz | 2.400 to 2.4835 GHz | 2.4429 | | | met |
+| amplitude_tt, amp_dev_db | -1 to 1 dB | 0.037 | | | met |
+| amplitude, amp_dev_db | -1 to 1 dB | 0.037 | -0.586 | 0.451 | met |
+| amplitude_codes, tuning amp_dev_db | -1 to 1 dB | 0.380 to 0.956 | 0.052 to 1.070 | 0.478 to 0.732 | missed at ss |
 | amplitude_mismatch, sigma of amp_err_db | at most 0.333 dB | 0.248 | | | met |
 | amplitude_spread_db (goal) | at most 1.0 dB | 1.78 | | | missed |
-| tuning, cover_mhz | at least 0 MHz | 68.7 | 80.0 | 86.2 | met |
-| settling, settle_ns | at most 250 ns | 44.6 | 60.5 | 44.2 | met, and the 100 ns stretch row |
-| overshoot, overshoot_pct | at most 20% | 0.004 | 0.004 | 0.014 | met |
-| startup, startup_ns | at most 400 ns | 55.5 | 81.2 | 53.1 | met |
-| integrator_stability, pm_deg | at least 45 deg | 62.5 | 73.4 | 57.0 | met |
+| tuning, cover_mhz | at least 0 MHz | 68.9 | 79.7 | 86.7 | met |
+| settling, settle_ns | at most 250 ns | 45.1 | 62.0 | 46.3 | met, and the 100 ns stretch row |
+| overshoot, overshoot_pct | at most 20% | 0.005 | 0.004 | 0.016 | met |
+| startup, startup_ns | at most 400 ns | 54.6 | 81.7 | 58.2 | met |
+| integrator_stability, pm_deg | at least 45 deg | 62.6 | 73.4 | 57.0 | met |
 | hd3, hd3_dbc | at most -30 dBc | -37.6 | -38.1 | -40.2 | met |
-| supply_current, idd_ma | at most 7 mA | 3.66 | | | met |
-| pushing, mhz_per_v (stretch) | at most 30 MHz/V | 56.2 | | | missed |
+| supply_current, idd_ma | at most 7 mA | 3.65 | | | met |
+| pushing, mhz_per_v (stretch) | at most 30 MHz/V | 56.3 | | | missed |
 | model_agreement | at most 20% | | | | not built |
-| varactor_stress, vg_peak_v (project row) | at most 1.95 V | 1.872 | 1.874 | 1.864 | met |
-| gm2_balance, i_balance_ma (project row) | at most 1.75 mA | GM2TT | GM2SS | GM2FF | met |
+| varactor_stress, vg_peak_v (project row) | at most 1.95 V | 1.872 | 1.875 | 1.865 | met |
+| gm2_balance, i_balance_ma (project row) | at most 1.75 mA | 1.19 | 0.82 | 1.41 | met |
 
 The rows that are not met, and every part of the specification that is not built
 yet, are listed in signoff/pending, which CI prints.
@@ -132,17 +132,17 @@ benches/integrator_step.sp are run by hand while a block is designed.
 
 ## 5. Run notes
 
-A run of .ci/run on a clean clone with an empty HOME took 307 s of wall time on
+A run of .ci/run on a clean clone with an empty HOME took 245 s of wall time on
 8 cores and ended SIGNOFF OPEN. Its bench times, from .ci/bench_times.tcl, are
 listed below.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| vco | 3 | 117 | 342 |
-| tuning | 3 | 287 | 849 |
-| offset | 30 | 8 | 187 |
+| vco | 3 | 86 | 247 |
+| tuning | 3 | 227 | 678 |
+| offset | 30 | 6 | 137 |
 | ota | 3 | 1 | 2 |
-| pushing | 1 | 60 | 60 |
+| pushing | 1 | 47 | 47 |
 | gm2_dc | 3 | 1 | 2 |
 
 The offset bench was also run once at each corner without mismatch
