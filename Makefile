@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# Makefile   Simulation, tests and sign-off of saccade-tank
+# Makefile: simulation, tests and sign-off of saccade-tank
 # ------------------------------------------------------------------------------
 CONFIG  := signoff/saccade_tank.toml
 SIGNOFF := signoff

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bench_times.tcl   Wall time of each bench in a sign-off run
+# bench_times.tcl: wall time of each bench in a sign-off run
 # ------------------------------------------------------------------------------
 # Each run folder is made when its deck is written and its files are last
 # touched when the post script ends, so the span of file times is the run's time.

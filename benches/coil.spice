@@ -1,5 +1,5 @@
 *-------------------------------------------------------------------------------
-* coil.spice   Off-core 2 nH centre-tapped coil, Q of 10
+* coil.spice: off-core 2 nH centre-tapped coil, Q of 10
 *-------------------------------------------------------------------------------
 .subckt coil TP TN CT
 LP   TP  CT  1n       $ half of the 2 nH differential inductance

@@ -1,6 +1,6 @@
 saccade-tank gm2_cell bench: output current into SRC against the error
 *-------------------------------------------------------------------------------
-* gm2_dc.sp   Gm2 transfer and slope at the balance point
+* gm2_dc.sp: Gm2 transfer and slope at the balance point
 *-------------------------------------------------------------------------------
 
 * supplies and bias

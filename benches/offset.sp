@@ -1,6 +1,6 @@
 saccade-tank offset bench: detector, replica and integrator offset as amplitude error
 *-------------------------------------------------------------------------------
-* offset.sp   DC null of the amplitude loop and detector gain
+* offset.sp: DC null of the amplitude loop and detector gain
 *-------------------------------------------------------------------------------
 * The tank is replaced by TP and TN sources. In the DC pass the integrator output
 * sets a differential DC level on TP and TN, so the operating point is the null of

@@ -1,6 +1,6 @@
 saccade-tank pushing bench: frequency against a 50 mV supply step
 *-------------------------------------------------------------------------------
-* pushing.sp   Supply step at typical, nominal code and VTUNE
+* pushing.sp: supply step at typical, nominal code and VTUNE
 *-------------------------------------------------------------------------------
 .include $ROOT/cells/saccade_tank.spice
 .include $ROOT/benches/coil.spice

@@ -1,6 +1,6 @@
 saccade-tank tank_caps bench: C-V, loss and gate stress of the tank capacitance
 *-------------------------------------------------------------------------------
-* tank_caps_cv.sp   C-V, loss and gate stress of tank_caps
+* tank_caps_cv.sp: C-V, loss and gate stress of tank_caps
 *-------------------------------------------------------------------------------
 .csparam supply = {vdd}
 

@@ -1,6 +1,6 @@
 saccade-tank tuning bench: every bank code over the whole VTUNE range
 *-------------------------------------------------------------------------------
-* tuning.sp   Bank codes in turn, VTUNE held, ramped and held
+* tuning.sp: bank codes in turn, VTUNE held, ramped and held
 *-------------------------------------------------------------------------------
 .include $ROOT/cells/saccade_tank.spice
 .include $ROOT/benches/coil.spice

@@ -1,6 +1,6 @@
 saccade-tank vco bench: whole macro from enable with a 10% reference step
 *-------------------------------------------------------------------------------
-* vco.sp   Whole-macro transient, start-up and reference step
+* vco.sp: whole-macro transient, start-up and reference step
 *-------------------------------------------------------------------------------
 .include $ROOT/cells/saccade_tank.spice
 .include $ROOT/benches/coil.spice

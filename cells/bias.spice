@@ -1,5 +1,5 @@
 *-------------------------------------------------------------------------------
-* bias.spice   Bias master, enable gating and VCTRL preset
+* bias.spice: bias master, enable gating and VCTRL preset
 *-------------------------------------------------------------------------------
 .subckt bias IBIAS EN NBIAS VCTRL VDD VSS
 

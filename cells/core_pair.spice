@@ -1,5 +1,5 @@
 *-------------------------------------------------------------------------------
-* core_pair.spice   Cross-coupled NMOS pair, tail and enable switch
+* core_pair.spice: cross-coupled NMOS pair, tail and enable switch
 *-------------------------------------------------------------------------------
 .subckt core_pair TP TN VCTRL SRC EN VSS
 

@@ -1,5 +1,5 @@
 *-------------------------------------------------------------------------------
-* env_det.spice   Peak envelope detector, replica and error network
+* env_det.spice: peak envelope detector, replica and error network
 *-------------------------------------------------------------------------------
 .subckt env_det TP TN VREF ERRP ERRN NBIAS VDD VSS
 

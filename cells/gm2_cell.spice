@@ -1,5 +1,5 @@
 *-------------------------------------------------------------------------------
-* gm2_cell.spice   Degenerated proportional path into the tail
+* gm2_cell.spice: degenerated proportional path into the tail
 *-------------------------------------------------------------------------------
 .subckt gm2_cell ERRP ERRN SRC NBIAS VDD VSS
 

@@ -1,5 +1,5 @@
 *-------------------------------------------------------------------------------
-* saccade_tank.spice   VCO macro top level with wire-load estimates
+* saccade_tank.spice: VCO macro top level with wire-load estimates
 *-------------------------------------------------------------------------------
 .subckt saccade_tank TP TN VTUNE B0 B1 EN IBIAS VREF VCTRL VDD VSS
 

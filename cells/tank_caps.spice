@@ -1,5 +1,5 @@
 *-------------------------------------------------------------------------------
-* tank_caps.spice   Varactors, coarse bank and fixed MIM of the tank
+* tank_caps.spice: varactors, coarse bank and fixed MIM of the tank
 *-------------------------------------------------------------------------------
 .subckt tank_caps TP TN VTUNE B0 B1 VDD VSS
 
@@ -16,7 +16,7 @@ XVN   VTUNE gn    VTUNE VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=560 ad=0.87 as=
 * fixed capacitance
 * Two anti-parallel halves, so that the plate parasitics load TP and TN alike.
 XF1   TP    TN    sky130_fd_pr__cap_mim_m3_1 w=16   l=16                                                $ 522 fF, centres the band with the macro loads
-XF2   TN    TP    sky130_fd_pr__cap_mim_m3_1 w=16   l=16                                              $ matches XF1
+XF2   TN    TP    sky130_fd_pr__cap_mim_m3_1 w=16   l=16                                                $ matches XF1
 
 * bank bit 0
 XB0P  TP    s0p   sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2                                              $ 125 fF step at tt

@@ -1,6 +1,6 @@
 saccade-tank vco bench with the Gm2 path held off (F = 0)
 *-------------------------------------------------------------------------------
-* vco_f0.sp   vco bench with F = 0, for comparison
+* vco_f0.sp: vco bench with F = 0, for comparison
 *-------------------------------------------------------------------------------
 * The Gm2 cell keeps its standing current but both of its inputs sit on ERRN,
 * so it adds no proportional action. Everything else is the vco bench.
