@@ -45,9 +45,9 @@ The project needs these tools, which the machine provides:
 |---|---|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice | every bench, with the SKY130 models of the PDK |
-| tclsh, tcllib, tcltest | the measurement package in meas/ and its tests |
+| tclsh with tcltest | the measurement package in meas/ and its tests |
 
-.ci/run installs tclsh and tcllib from Debian where they are missing, runs
+.ci/run installs Tcl (tclsh and tcltest) from Debian where it is missing, runs
 `make test`, then `signoff run signoff/saccade_tank.toml`, and prints
 signoff/pending and each bench's wall time.
 
