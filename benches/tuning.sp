@@ -25,10 +25,10 @@ VEN   ens   0     pwl(0 0 10n 0 11n {vdd})
 REN   ens   en    1k
 
 * schedule
-* The schedule reads VTUNE at the source, ahead of its 1 kohm, because the pin
-* carries tank ripple. Each code holds 150 ns for the loop to settle, ramps VTUNE over 200 ns and holds
+* Each code holds 150 ns for the loop to settle, ramps VTUNE over 200 ns and holds
 * 150 ns at the far end. The ramp direction alternates, so a code change never
-* moves VTUNE.
+* moves VTUNE. The measurement reads VTUNE at its source, ahead of the 1 kohm,
+* because the pin carries tank ripple.
 VB0   b0s   0     pwl(0 0  600n 0  601n {vdd} 1100n {vdd} 1101n 0 1600n 0 1601n {vdd})
 RB0   b0s   b0    1k
 VB1   b1s   0     pwl(0 0 1100n 0 1101n {vdd})
