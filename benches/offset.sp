@@ -17,8 +17,9 @@ VBEN  vben  0     {vdd}
 * tank stand-in
 * The detector is full-wave, so the DC level vx = 0.3 + 0.3 (VCTRL - 0.9) stays
 * positive over the whole VCTRL range, which leaves one stable null.
-BTP   tp    0     v = {vdd} + (1-mode)*0.5*(0.3 + 0.3*(v(vctrl)-0.9)) + mode*0.5*amp*sin(2*pi*2.44e9*time)
-BTN   tn    0     v = {vdd} - (1-mode)*0.5*(0.3 + 0.3*(v(vctrl)-0.9)) - mode*0.5*amp*sin(2*pi*2.44e9*time)
+BVX   vx    0     v = 0.3 + 0.3*(v(vctrl)-0.9)
+BTP   tp    0     v = {vdd} + (1-mode)*0.5*v(vx) + mode*0.5*amp*sin(2*pi*2.44e9*time)
+BTN   tn    0     v = {vdd} - (1-mode)*0.5*v(vx) - mode*0.5*amp*sin(2*pi*2.44e9*time)
 
 * blocks under test, each loaded by its next stage
 XBIAS ibias en nbias vctrl vdd 0           bias
@@ -43,12 +44,12 @@ set num_threads=1
 
 * DC null
 op
-let vx = 0.3 + 0.3*(v(vctrl) - 0.9)
-set vx_value = "$&vx"
+let vx_level = v(vx)
+set vx_value = "$&vx_level"
 let errp_cm_v = 0.5*(v(errp) + v(errn))
 let gm2_tail_vsd_v = v(vdd) - v(xgm2.s1)
 let ota_tail_vsd_v = v(vdd) - v(xint.s)
-echo "vx_v = $&vx"
+echo "vx_v = $&vx_level"
 echo "errp_cm_v = $&errp_cm_v"
 echo "gm2_tail_vsd_v = $&gm2_tail_vsd_v"
 echo "ota_tail_vsd_v = $&ota_tail_vsd_v"
