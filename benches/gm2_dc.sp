@@ -12,10 +12,8 @@ VEN   en    0     {vdd}
 XBIAS ibias en nbias vctrl vdd 0  bias
 CLVC  vctrl 0     0.5p
 
-* error inputs
-* The common mode follows the supply as the offset bench finds it: 0.445 V at
-* 1.62 V, 0.53 V at 1.8 V and 0.615 V at 1.98 V. SRC sits at its running level.
-.param vcm = {0.53 + (vdd - 1.8) * 0.475}
+* error inputs at their common mode, SRC at its running level
+.include $ROOT/benches/error_cm.spice
 VEP   errp  errn  0
 VEN2  errn  0     {vcm}
 VSRC  src   0     0.95

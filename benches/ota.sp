@@ -6,10 +6,7 @@ integrator OTA phase margin in unity feedback
 * -----------------------------------------------------------------------------
 * Supply, bias and common mode
 * -----------------------------------------------------------------------------
-* The deck cannot see the corner name, so the input common mode follows the
-* supply as the offset bench finds it: 0.445 V at 1.62 V, 0.53 V at 1.8 V and
-* 0.615 V at 1.98 V.
-.param vcm  = {0.53 + (vdd - 1.8) * 0.475}
+.include $ROOT/benches/error_cm.spice
 .param vset = 0.9
 
 vdd     vdd    0      {vdd}
