@@ -6,7 +6,7 @@ integrator rate and enable glitch
 * -----------------------------------------------------------------------------
 * Supply, bias and enable
 * -----------------------------------------------------------------------------
-.param vcm   = {vdd < 1.8 ? 0.5 + (vdd - 1.8) * 0.5556 : 0.5 + (vdd - 1.8) * 1.3889}
+.include $ROOT/benches/error_cm.spice
 .param vpre  = 0.9
 .param ten   = 50n
 .param tstep = 300n
@@ -36,8 +36,10 @@ rerrp   cmp    errp   30k
 
 xdut    errp   errn   vctrl nbias vddut 0 integrator
 
-xtail   drain  vctrl  0     0  sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-vdrain  drain  0      0.6
+* TP and TN sit at VDD without swing, so the pair's current flows into vsrc. Only
+* the tail gate loads VCTRL.
+xcore   vdd    vdd    vctrl src   vdd   0 core_pair
+vsrc    src    0      0.9
 cload   vctrl  0      0.5p
 
 .control

@@ -24,8 +24,9 @@ rerrn   cm     errn   9.9k
 * -----------------------------------------------------------------------------
 xdut    errp   errn   vctrl nbias vddut 0 integrator
 
-xtail   drain  vctrl  0     0  sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-vdrain  drain  0      0.6
+* TP and TN sit at VDD without swing, so the pair's current flows into vsrc. Only
+* the tail gate loads VCTRL.
+xcore   vdd    vdd    vctrl src   en    0 core_pair
 xgm2    errp   errn   src   nbias vdd 0 gm2_cell
 vsrc    src    0      0.9
 cload   vctrl  0      0.5p

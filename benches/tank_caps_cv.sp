@@ -26,7 +26,8 @@ VTN   tn     0     dc {vdd} ac 0.5 180 sin({vdd} -0.3 2.44g)
 X1    tp tn vt b0 b1 vdd 0  tank_caps
 
 * fixed MIM alone
-* Same sizes as XF1 and XF2 in the cell, for the corner spread of the fixed part.
+* Copy of XF1 and XF2 of tank_caps, to be resized with them. The cell cannot serve,
+* because its varactors and bank load TP and TN at every pin setting.
 VFP   fp     0     dc 0 ac 0.5
 VFN   fn     0     dc 0 ac 0.5 180
 XF1   fp     fn    sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -3,41 +3,25 @@ saccade-tank tuning bench: every bank code over the whole VTUNE range
 * tuning.sp: bank codes in turn, VTUNE held, ramped and held
 *-------------------------------------------------------------------------------
 .include $ROOT/cells/saccade_tank.spice
-.include $ROOT/benches/coil.spice
 
-* supplies
+* supply
 VDD   vdd   0     {vdd}
-VBEN  vben  0     {vdd}
 
-* macro, coil and loads
+* macro and hookup
 XDUT  tp tn vtpin b0 b1 en ibias vref vctrl vdd 0  saccade_tank
-XCOIL tp tn vdd                                     coil
-CLP   tp    0     25f
-CLN   tn    0     25f
-CLVC  vctrl 0     0.5p
+.include $ROOT/benches/hookup.spice
 
-* pins through real source impedances
-IIB   vben  ibias 20u
-RIB   vben  ibias 1meg
+* pin stimulus
 VVR   vrefs 0     0.6
-RVR   vrefs vref  1k
-VEN   ens   0     pwl(0 0 10n 0 11n {vdd})
-REN   ens   en    1k
 
 * schedule
 * Each code holds 150 ns for the loop to settle, ramps VTUNE over 200 ns and holds
 * 150 ns at the far end. The ramp direction alternates, so a code change never
-* moves VTUNE. The measurement reads VTUNE at its source, ahead of the 1 kohm,
-* because the pin carries tank ripple.
+* moves VTUNE. The macro starts up at 1.6 V, because the start-up overshoot on
+* top of the highest VTUNE puts the most voltage across the varactor oxide.
 VB0   b0s   0     pwl(0 0  600n 0  601n {vdd} 1100n {vdd} 1101n 0 1600n 0 1601n {vdd})
-RB0   b0s   b0    1k
 VB1   b1s   0     pwl(0 0 1100n 0 1101n {vdd})
-RB1   b1s   b1    1k
-VVT   vtune 0     pwl(0 0.2 250n 0.2 450n 1.6 750n 1.6 950n 0.2 1250n 0.2 1450n 1.6 1750n 1.6 1950n 0.2)
-RVT   vtune vtpin 1k
-
-* start-up kick
-IKICK 0     tp    pulse(0 10u 15n 0 0 1n 1)
+VVT   vtune 0     pwl(0 1.6 250n 1.6 450n 0.2 750n 0.2 950n 1.6 1250n 1.6 1450n 0.2 1750n 0.2 1950n 1.6)
 
 .tran 5p 2100n 0 5p
 .control

@@ -36,9 +36,9 @@ XRZ   F     FZ    VSS       sky130_fd_pr__res_high_po   w=0.35 l=1              
 * -----------------------------------------------------------------------------
 XMEP  ENB   NBIAS VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.12  as=0.12  pd=1.42   ps=1.42   $ weak pull-up
 XMEN  ENB   NBIAS VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 5 uA pull-down
-XMIP  EN    ENB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
-XMIN  EN    ENB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
-XRD   EN    ENR   VSS       sky130_fd_pr__res_high_po   w=0.35 l=101                                       $ 100 kohm
+XMIP  ENI   ENB   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMIN  ENI   ENB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
+XRD   ENI   ENR   VSS       sky130_fd_pr__res_high_po   w=0.35 l=101                                       $ 100 kohm
 XCD   VSS   ENR   VSS  VSS  sky130_fd_pr__nfet_01v8     w=8    l=8    ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 0.5 pF, about 33 ns delay
 XMAP  ENA   ENR   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMAN  ENA   ENR   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
@@ -52,7 +52,7 @@ XMCN  ENDB  END   VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  a
 * -----------------------------------------------------------------------------
 * X is tied to D until the output stage is switched in, so M6 starts at the
 * gate level of its operating point and VCTRL keeps the preset.
-XKPB  PB    EN    VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
+XKPB  PB    ENI   VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
 XKD   D     ENB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
 XKF   F     ENB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
 XKXD  X     ENDB  D    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58

@@ -58,7 +58,9 @@ envelope 20 to 5 ns before the hold ends, and every printed value is judged.
 cover_mhz is the best, over codes, of the smaller of 2400 MHz less the lowest and
 the highest frequency less 2483.5 MHz, taken over the longest VTUNE range in which
 the frequency, smoothed over 16 cycles, falls as VTUNE rises. vg_peak_v is the
-largest gate-to-channel voltage of either varactor over the whole run.
+largest gate-to-channel voltage of either varactor over the whole run. The run
+starts up at VTUNE = 1.6 V, so vg_peak_v includes the start-up overshoot at the
+highest VTUNE.
 
 In the pushing bench mhz_per_v is the change of the mean frequency over 40 ns
 before the supply step and over the last 40 ns of the run, divided by the change

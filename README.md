@@ -105,7 +105,7 @@ With both Gm2 inputs on ERRN (F = 0, same standing current) it settles in 35.3 n
 with 0.005% overshoot and starts up in 60.9 ns. The Gm2 path therefore shortens
 start-up but does not speed settling at tt in this first circuit, because the
 integrator's compensation zero already gives the loop a proportional term of
-similar weight (see doc/design_failures.rst, item 9).
+similar weight (see saccade-tank design failures, section 9).
 
 The proportional loop gain F = K k a N Gm2 is built from these figures of the
 schematic. K is the change of envelope over the change of supply current across
@@ -120,15 +120,18 @@ gm2_dc bench, 31.8, 30.4 and 28.0 mS. F is therefore 1.06 at tt, 1.01 at ss and
 | Bench | Deck | What it runs |
 |---|---|---|
 | vco | benches/vco.sp | whole macro, 700 ns from EN, VREF up by 10% at 400 ns |
-| tuning | benches/tuning.sp | whole macro, each bank code in turn, VTUNE held at 0.2 V, ramped to 1.6 V and held |
+| tuning | benches/tuning.sp | whole macro started at VTUNE = 1.6 V, each bank code in turn with VTUNE held at one end, ramped to the other and held |
 | offset | benches/offset.sp | DC null of detector, error network and integrator, then a 20 ns detector transient for k |
 | ota | benches/ota.sp | the OTA closed through the error network's source resistance, loaded as in the macro |
 | pushing | benches/pushing.sp | whole macro at tt, VDD stepped by 50 mV with a 1 ns edge |
 | gm2_dc | benches/gm2_dc.sp | Gm2 cell with the bias block, output current into SRC against the error |
 
-The figures are computed by the Tcl package in meas/ from the raw files, as
-defined in doc/measurements.rst. The block benches benches/tank_caps_cv.sp and
-benches/integrator_step.sp are run by hand while a block is designed.
+The vco, tuning and pushing benches and the F = 0 sweep take the coil, the loads,
+the pins' source impedances and the start-up kick from benches/hookup.spice. The
+figures are computed by the Tcl package in meas/ from the raw files, as defined in
+saccade-tank measurements, sections 2 and 3. The block benches
+benches/tank_caps_cv.sp and benches/integrator_step.sp are run by hand while a
+block is designed.
 
 ## 5. Run notes
 
@@ -153,8 +156,8 @@ mode is 0.530 V at tt, 0.445 V at ss and 0.616 V at ff. The Gm2 cell's tail has
 The supply current is 3.65 mA at tt. The tail current at each corner is not
 recorded yet. The envelope peaks during start-up at 1.09 V peak differential at
 tt and ff and 0.87 V at ss, about 24 ns after EN (vco bench, read from its raw
-files). The varactors' oxide stress during such a start-up at VTUNE = 1.6 V is
-not simulated yet, because the tuning bench starts at 0.2 V.
+files). The tuning bench starts up at VTUNE = 1.6 V, so the varactor_stress row
+judges the oxide stress of such a start-up.
 
 The coil model in benches/coil.spice is two uncoupled 1 nH halves with 307 ohm
 across TP and TN. Its common-mode inductance (0.5 nH) is larger than a coupled
