@@ -24,9 +24,12 @@ rerrn   cm     errn   9.9k
 * -----------------------------------------------------------------------------
 xdut    errp   errn   vctrl nbias vddut 0 integrator
 
-* TP and TN sit at VDD without swing, so the pair's current flows into vsrc. Only
-* the tail gate loads VCTRL.
-xcore   vdd    vdd    vctrl src   en    0 core_pair
+* The drawn core loads VCTRL with its tail gate. TP and TN sit at VDD without
+* swing, so the pair's current flows into vsrc, and the core's own error outputs
+* are left open.
+vvt     vtune  0      0.9
+vvr     vref   0      0.6
+xcore   vdd    vdd    vtune vdd 0 vctrl src en vref core_errp core_errn nbias vdd 0 vco_core
 xgm2    errp   errn   src   nbias vdd 0 gm2_cell
 vsrc    src    0      0.9
 cload   vctrl  0      0.5p

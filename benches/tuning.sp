@@ -26,12 +26,12 @@ VVT   vtune 0     pwl(0 1.6 250n 1.6 450n 0.2 750n 0.2 950n 1.6 1250n 1.6 1450n 
 .tran 5p 2100n 0 5p
 .control
 set num_threads=1
-save v(tp) v(tn) v(vtune) v(vtpin) v(b0) v(b1) v(xdut.xcaps.gp) v(xdut.xcaps.gn)
+save v(tp) v(tn) v(vtune) v(vtpin) v(b0) v(b1) v(xdut.xcore.xcaps_gp) v(xdut.xcore.xcaps_gn)
 run
 
 * varactor oxide stress
-let stress_p = abs(v(vtpin) - v(xdut.xcaps.gp))
-let stress_n = abs(v(vtpin) - v(xdut.xcaps.gn))
+let stress_p = abs(v(vtpin) - v(xdut.xcore.xcaps_gp))
+let stress_n = abs(v(vtpin) - v(xdut.xcore.xcaps_gn))
 meas tran stress_p_max max stress_p
 meas tran stress_n_max max stress_n
 let vg_peak_v = max(stress_p_max, stress_n_max)

@@ -10,20 +10,29 @@ XBE  VENV NBIAS VSS  VSS sky130_fd_pr__nfet_01v8 w=2   l=1    ad=0.58 as=0.58 pd
 XCH  VENV VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                               $ 1 pF, releases 0.5 V in 15 ns
 
 * replica at the tank common mode
+* Each follower conducts a short pulse at the peak, several times its mean
+* current, while the replica conducts DC. The replica therefore runs at about
+* 5 times the followers' current, near their peak current, so the difference
+* of their gate-source voltages does not move with temperature. Its load is a
+* sink and a resistor in the same proportion as the followers' sink and error
+* network, so the ratio holds at the resistor corners too.
 XCMP TP   CM    VSS      sky130_fd_pr__res_high_po w=0.69 l=98.7                                  $ 47 kohm, light load on the tank
 XCMN TN   CM    VSS      sky130_fd_pr__res_high_po w=0.69 l=98.7                                  $ matches XCMP
 XCCM CM   VSS   sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                               $ 0.45 pF, filters the 2f common mode
 XRP  VDD  CM    VREP VSS sky130_fd_pr__nfet_01v8 w=20  l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58  $ one replica per follower
 XRN  VDD  CM    VREP VSS sky130_fd_pr__nfet_01v8 w=20  l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58  $ matches XRP
-XBR  VREP NBIAS VSS  VSS sky130_fd_pr__nfet_01v8 w=2   l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58   $ matches XBE
+XBR  VREP NBIAS VSS  VSS sky130_fd_pr__nfet_01v8 w=10  l=1    ad=2.9  as=2.9  pd=20.58 ps=20.58  $ 5 x XBE
+XRD  VREP DFOOT VSS      sky130_fd_pr__res_high_po w=2.85 l=94.3                                  $ 10.9 kohm, the network's share
+XSD  DFOOT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20  l=0.15 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ matches XSW
 XCR  VREP VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                               $ matches XCH
 
 * error network, a = 0.45
-XR1P VENV ERRP  VSS      sky130_fd_pr__res_high_po w=0.69 l=45.6                                  $ 22 kohm, 66 squares
-XR2P ERRP FOOT  VSS      sky130_fd_pr__res_high_po w=0.69 l=37.1                                  $ 18 kohm, puts ERRP near 0.45 V at ss
-XR1N VREP ERRN  VSS      sky130_fd_pr__res_high_po w=0.69 l=45.6                                  $ matches XR1P
-XR3N VREF ERRN  VSS      sky130_fd_pr__res_high_po w=0.69 l=164.5                                 $ 78 kohm plus 1 kohm of source
-XR2N ERRN FOOT  VSS      sky130_fd_pr__res_high_po w=0.69 l=48.4                                  $ 23.3 kohm, Thevenin equals ERRP
+* The resistors set most of the amplitude mismatch, so they are 2.85 um wide.
+XR1P VENV ERRP  VSS      sky130_fd_pr__res_high_po w=2.85 l=191.9                                 $ 22 kohm, wide for matching
+XR2P ERRP FOOT  VSS      sky130_fd_pr__res_high_po w=2.85 l=156.8                                 $ 18 kohm, ERRP near 0.45 V at ss
+XR1N VREP ERRN  VSS      sky130_fd_pr__res_high_po w=2.85 l=191.9                                 $ matches XR1P
+XR3N VREF ERRN  VSS      sky130_fd_pr__res_high_po w=0.69 l=110                                   $ 52 kohm plus 1 kohm of source
+XR2N ERRN FOOT  VSS      sky130_fd_pr__res_high_po w=2.85 l=236.6                                 $ 27.1 kohm, Thevenin equals ERRP
 XSW  FOOT NBIAS VSS  VSS sky130_fd_pr__nfet_01v8 w=20  l=0.15 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ opens the divider while disabled
 XCF  ERRN VSS   sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5                                           $ VREF filter, detector and tank poles
 

@@ -7,9 +7,17 @@
 XMB0 PB   NBIAS VSS  VSS sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16 as=1.16 pd=8.58   ps=8.58    $ 20 uA from NBIAS
 XMP0 PB   PB    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=1    ad=2.32 as=2.32 pd=16.58  ps=16.58   $ LVT for headroom at ss and 1.62 V
 
+* soft start
+* The tail gates charge through 60 kohm, so the cell's current ramps in over
+* about 60 ns after enable and the amplitude rises no faster than the detector
+* and the error network can follow. The gates start at VDD, so the first
+* 25 ns pass before the tails conduct.
+XRS  PB   PS   VSS       sky130_fd_pr__res_high_po   w=0.35 l=10.5                                        $ 60 kohm
+XCS  VDD  PS   VDD  VDD  sky130_fd_pr__pfet_01v8     w=5    l=10   ad=1.45 as=1.45 pd=10.58  ps=10.58   $ 0.45 pF gate capacitor
+
 * split tail
-XMT1 S1   PB    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=48   l=1    ad=13.9 as=13.9 pd=96.58  ps=96.58   $ 120 uA, sets F and the start-up boost
-XMT2 S2   PB    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=48   l=1    ad=13.9 as=13.9 pd=96.58  ps=96.58   $ matches XMT1
+XMT1 S1   PS    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=48   l=1    ad=13.9 as=13.9 pd=96.58  ps=96.58   $ 120 uA, sets F and the start-up boost
+XMT2 S2   PS    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=48   l=1    ad=13.9 as=13.9 pd=96.58  ps=96.58   $ matches XMT1
 
 * degenerated pair
 XM1  D1   ERRP  S1   S1  sky130_fd_pr__pfet_01v8_lvt w=300  l=0.35 ad=87   as=87   pd=600.58 ps=600.58  $ weak inversion for gm/Id

@@ -4,18 +4,15 @@
 .subckt saccade_tank TP TN VTUNE B0 B1 EN IBIAS VREF VCTRL VDD VSS
 
 * blocks
-XCORE TP    TN    VCTRL SRC   EN    VSS                 core_pair
-XCAPS TP    TN    VTUNE B0    B1    VDD   VSS           tank_caps
-XDET  TP    TN    VREF  ERRP  ERRN  NBIAS VDD   VSS     env_det
-XINT  ERRP  ERRN  VCTRL NBIAS VDD   VSS                 integrator
-XGM2  ERRP  ERRN  SRC   NBIAS VDD   VSS                 gm2_cell
-XBIAS IBIAS EN    NBIAS VCTRL VDD   VSS                 bias
+XCORE TP    TN    VTUNE B0    B1    VCTRL SRC   EN    VREF  ERRP  ERRN  NBIAS VDD VSS  vco_core
+XINT  ERRP  ERRN  VCTRL NBIAS VDD   VSS  integrator
+XGM2  ERRP  ERRN  SRC   NBIAS VDD   VSS  gm2_cell
+XBIAS IBIAS EN    NBIAS VCTRL VDD   VSS  bias
 
 * wire loads
-* Estimates for the routed core, removed once a block is drawn and extracted.
-CWTP  TP    VSS   20f     $ tank rail across pair, caps and followers
-CWTN  TN    VSS   20f     $ matches CWTP
-CWSRC SRC   VSS   30f     $ pair source to tail and Gm2 mirror
+* Estimates for the routes between the drawn core and the schematic blocks. The
+* core's own wiring comes from its extracted netlist.
+CWSRC SRC   VSS   30f     $ core to Gm2 mirror
 CWVC  VCTRL VSS   20f     $ OTA output to tail gate and preset
 CWEP  ERRP  VSS   10f     $ error net to both input pairs
 CWEN  ERRN  VSS   10f     $ matches CWEP

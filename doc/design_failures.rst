@@ -91,3 +91,79 @@ envelope, detector and error-network poles. A first attempt to cure it by halvin
 the error network's resistance made both cases slower (64.9 ns and 49.3 ns) and
 was undone. This is open: the sweep of settling against F is not built yet, and
 the split of proportional gain between the two paths is to be set from it.
+
+10. Amplitude following the tank's 2f common mode
+=================================================
+
+The coil's two uncoupled halves give 0.5 nH of common-mode inductance, which
+resonated with the tank's common-mode capacitance at 3.1 to 4.3 GHz, highest at
+VTUNE 0.2 V where the varactors are smallest. That put up to 88 ohm of
+common-mode impedance at 2f, and the peak followers, which read max(TP, TN) at
+the instant of the peak, read the 2f common mode as amplitude. Most of the fixed
+MIM now goes from TP and TN to VSS, which moves the resonance to about 3 GHz and
+cuts the 2f impedance to 14 to 21 ohm (AC bench of the core at tt, schematic).
+Moving all of it (2.1 pF each side) also worked, but put the resonance near f0.
+
+11. Detector reading that moved with temperature
+================================================
+
+Each follower conducts a short pulse at the peak while the replica conducted a
+DC current, so VENV - VREP fell short of half the amplitude by about
+n Vt ln(Ipeak/Irep), which grows with temperature. The amplitude read 0.59 dB
+low at ss (-40 C) and 0.45 dB high at ff (85 C). A replica sink of 16 times the
+followers' sink cancelled the term at the three sign-off corners but left
+0.70 dB between ss at 85 C and ff at -40 C, because the error network's current,
+about three times the followers' sink, moves with the resistor corner and the
+replica's did not (offset bench without mismatch). The replica's load is now a
+sink of 5 times the followers' plus a resistor of the network's type in the same
+proportion. Its value was set by runs at 11, 16, 22, 28 and 36 um (2.85 um
+wide), and 22 um gave the smallest spread of the five corners.
+
+12. Start-up overshoot into the varactor oxide limit
+====================================================
+
+The tank started at the preset tail current plus the Gm2 cell's saturated
+output, about 5.5 mA at tt, while the error path (9.9 kohm into the input pairs'
+gates, after the followers' slow attack on 1 pF) lagged by 10 to 15 ns. The
+envelope reached 1.1 V peak differential, and at VTUNE 1.6 V the varactor gates
+saw 2.05 V. Three attempts on the way failed. Ramping the Gm2 cell's current
+alone let the integrator join at 33 ns into a full error and wind VCTRL up
+(1.19 V peak). Holding the integrator three times longer left VCTRL floating
+after the preset switch opened, and it drifted up 70 mV, which gave 0.86 V. With
+the preset also halved, the start-up itself stayed under 0.8 V, but the
+integrator's join then stepped VCTRL (item 13). The start-up now runs on the
+halved preset and the ramping Gm2 cell under proportional control, and the
+integrator joins after about 100 ns to trim.
+
+13. Integrator join stepping VCTRL
+==================================
+
+Before its output stage joins, the integrator held its output gate X at D through
+a 1 um switch, against the first stage's output current, so X sat 75 mV from D.
+The output stage's source nodes floated meanwhile, and when their switches
+closed, they kicked X through the output device's gate capacitance. VCTRL
+stepped by 0.1 to 0.18 V and the envelope rose to 0.8 to 0.93 V. X is now held
+by a 10 um switch at the gate voltage of a replica of the output stage, at which
+the output device sinks exactly the load current, and the switch opens a few ns
+after the output stage's switches close.
+
+14. Extracted core ten times slower to simulate
+===============================================
+
+Magic lists every finger as a device, so the extracted core holds about 1,100
+transistors against 60 in the schematic, and the vco bench ran for more than
+30 minutes against 3. The macro's benches simulate a netlist in which parallel
+fingers with the same terminals and size are folded into one device with m, and
+their junction areas and perimeters are shared out so the totals stay as
+extracted (layout/merge_fingers.tcl, run by make netlist). Every extracted
+capacitor is kept.
+
+15. Band moved down by the extracted capacitance
+================================================
+
+The extracted core has 340 to 370 fF more capacitance across TP and TN than the
+schematic at tt (core bench), mostly from the coupling of the varactor fingers'
+gates to their contacts and from the MIM bottom plates on the gate nodes. The
+first extracted run oscillated at 2.278 GHz at tt on the nominal code. XF1 and
+XF2, the MIM across the tank, shrink from 12 to 7 um so that the extracted band
+is centred, and the schematic alone now runs about 10% high in frequency.

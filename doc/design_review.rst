@@ -164,3 +164,137 @@ The cases of the second review are listed in the following table.
      - The bench holds the inputs at the ERRP/ERRN common mode with a level shift
        in its feedback, and gives no value if the input pair's tail is starved.
      - integrator_stability at all three corners (in CI).
+
+2. Review of the first circuit
+==============================
+
+The first circuit was read block by block, and its envelope, common mode,
+frequency and device nodes were read from the raw files of a sign-off run on the
+schematic, with extra runs of the vco bench at VTUNE = 1.6 V. The five findings
+are listed in the following table with their fixes. Figures before the fix are
+from the schematic. Figures after the fix name their bench and whether the
+netlist was the schematic or the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The amplitude followed the tank's 2f common mode. The coil's 0.5 nH
+       common-mode inductance resonated with the tank's common-mode capacitance
+       at 3.1 to 4.3 GHz, highest at VTUNE 0.2 V, so the 2f common-mode
+       impedance reached 88 ohm (AC bench of the core at tt) and the ripple
+       182 mV pp at ss, code 3. The peak followers read the common mode at the
+       instant of the peak, and the amplitude read up to 1.07 dB high at ss.
+     - Binding amplitude row missed
+     - Most of the fixed MIM goes from TP and TN to VSS (1.3 pF each side), so the
+       common-mode resonance sits near 3 GHz, between f0 and 2f, and the 2f
+       impedance is 14 to 21 ohm. The varactors are 0.75 of their former size.
+       The coil model is unchanged (uncoupled halves).
+     - amplitude_codes and amplitude at every corner, on the extracted core (in
+       CI).
+   * - C2
+     - Mismatch gave 0.248 dB sigma (offset bench, 30 samples at tt), 0.74 dB at
+       three sigma. Runs with one group enlarged at a time showed the error
+       network's resistors (4.9 mV on the ERRP side, 2.4 mV on the ERRN side,
+       referred to VENV) and the integrator's input pair (2.8 mV) as the
+       largest terms, against 1.4 mV for followers and replicas and 0.6 mV for
+       the sinks. The bench also subtracted a stored typical null.
+     - Spread goal could not close
+     - Error network resistors 2.85 um wide, integrator input pair of 314 um2
+       each and cascodes of 32 um2. The bench now interpolates each sample's null
+       amplitude from its own DC null and two sine amplitudes.
+     - amplitude_mismatch (30 samples at tt, in CI) and the goal
+       amplitude_spread_db.
+   * - C3
+     - With VTUNE at 1.6 V the start-up took the varactor gate-to-channel voltage
+       to 2.05 V at tt, 1.98 V at ss and 2.03 V at ff, because the tank started
+       at the preset tail current plus the Gm2 cell's saturated output while the
+       error path lagged by 10 to 15 ns (envelope 1.1 V against 0.63 V final).
+       At ss the integrator's output stage stepped VCTRL by 0.18 V when it joined
+       and the start-up rang. Only the tuning run, starting at 0.2 V, judged the
+       stress.
+     - Oxide reliability
+     - Preset halved, Gm2 cell's tail bias ramped in through 60 kohm, integrator
+       held for about 100 ns with its output gate at a replica's balance voltage
+       and released a few ns after its output stage joins. The tuning run starts
+       up at VTUNE = 1.6 V.
+     - varactor_stress at every corner, on the extracted core (tuning bench, in
+       CI).
+   * - C4
+     - With a bank bit off, its switch nodes sat at VSS through 100 kohm and swung
+       to -0.40 V at start-up and -0.26 V in steady state (tt), so the switch's
+       junctions neared forward bias.
+     - Bank Q and capacitance
+     - An off bit's nodes are held at half of VDD by a divider that the bit's
+       NMOS pulls down when the bit is on (see R1).
+     - Lowest switch-node voltage in the tuning run at ss and ff (README, run
+       notes).
+   * - C5
+     - The integrator had an internal node named EN that was not the pin.
+     - Misleading netlist
+     - Renamed ENI.
+     - Read of cells/integrator.spice.
+
+The changes to the detector, the tank and the start-up were reviewed before they
+were built by one reviewer who had no part in them and was given only the
+specification and the changed plan. The reviewer worked cases by hand and with
+small simulations of the kit's devices. The cases found are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Off bank switches with their nodes at VDD see the coupled swing on top of
+       VDD, 2.07 V from drain to gate at tt and 2.25 V at ff, beyond the 1.95 V
+       that the design holds thin oxide to.
+     - Oxide reliability
+     - Off nodes held at half of VDD instead, so no terminal strays more than
+       about 1.3 V from the grounded gate and the junctions stay reverse-biased.
+     - Lowest and highest switch-node voltages in the tuning run at ss and ff
+       (README, run notes).
+   * - R2
+     - The replica's sink alone at 16 times the followers' sink cancels the
+       detector's temperature term at ss cold and ff hot, but not at the
+       crossings, because the error network's current, three times the
+       followers' sink, moves with the resistor corner. Shown in the offset bench
+       without mismatch: 0.70 dB between ss at 85 C and ff at -40 C.
+     - Amplitude spread
+     - The replica's load is a sink of 5 times the followers' and a resistor of
+       the network's type, in the followers' proportion of sink to network
+       current.
+     - Offset bench at the crossings (doc/crossings.rst) and the amplitude rows.
+   * - R3
+     - The integrator's input pair and the divider ratios were left out of the
+       mismatch budget, and the pair alone used most of it.
+     - Spread goal
+     - Found by runs as well (C2). The pair was doubled in area, which costs
+       phase margin at ff (49.7 degrees, ota bench, schematic).
+     - amplitude_mismatch and integrator_stability (in CI).
+   * - R4
+     - A 200 kohm filter on the Gm2 tails' gate reached 90% of the tail current
+       only after 312 ns at tt, because the gate starts at VDD, so F was still
+       rising at the reference step at ss.
+     - Start-up, settling
+     - 60 kohm, so the tails conduct after about 25 ns and reach their current
+       well before the integrator joins.
+     - startup and settling rows at every corner (in CI).
+   * - R5
+     - Frequency pushing, with the varactor wells on VDD, is far above the
+       30 MHz/V stretch row.
+     - Stretch row only
+     - None in this change. The wells stay on VDD, because on VTUNE the C-V
+       reversed at ss.
+     - pushing stretch row, listed in signoff/pending.

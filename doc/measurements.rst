@@ -66,10 +66,15 @@ In the pushing bench mhz_per_v is the change of the mean frequency over 40 ns
 before the supply step and over the last 40 ns of the run, divided by the change
 of VDD.
 
-In the offset bench the operating point nulls the whole error path with a DC
-level on TP and TN set by VCTRL. That level, less its value at tt without
-mismatch, is halved to refer it to VENV and divided by the sample's own detector
-gain k (from two 20 ns sine transients) to give amp_err_db.
+In the offset bench the drawn core runs with its pair held off and ideal sources
+on TP and TN. The operating point nulls the whole error path through a DC level
+on TP and TN set by VCTRL, which gives the integrator's input offset (null_mv,
+ERRP - ERRN at the null). Two 60 ns sine transients at 0.57 and 0.63 V peak
+differential give ERRP - ERRN averaged over 40 to 60 ns, and the amplitude at
+which it equals the null offset is interpolated between them (amp_null_v).
+amp_err_db is 20 log10(amp_null_v/0.6 V). Every sample is measured against its
+own runs, so no value is carried between runs, and the row takes the sigma over
+samples. k_det is the change of VENV between the two amplitudes over 0.06 V.
 
 In the ota bench pm_deg is the phase margin of the OTA's loop gain, read by a
 Middlebrook injection. It has no value if VCTRL rests within 0.2 V of a rail or
