@@ -5,35 +5,45 @@ CONFIG  := signoff/saccade_tank.toml
 SIGNOFF := signoff
 CORNERS := ss tt ff
 
-.PHONY: all typ corners mc f0 blocks test signoff lock layout pex model sweep-f datasheet clean
+.PHONY: all typ corners mc f0 crossings blocks test signoff lock layout netlist pex layout-png model sweep-f datasheet clean
 
-all: test signoff
+all: test netlist signoff
 
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
 
-typ:
+typ: netlist
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt --out build/typ
 
 corners: $(addprefix corner-,$(CORNERS))
 	@for corner in $(CORNERS); do cat build/corners/$$corner/vco.txt; done
 
-corner-%:
+corner-%: netlist
 	@mkdir -p build/corners/$*
 	$(SIGNOFF) sim $(CONFIG) vco --corner $* --out build/corners/$* > build/corners/$*/vco.txt
 
-mc:
+mc: netlist
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 --out build/mc
 
 # vco bench with both Gm2 inputs on ERRN, so F = 0 at the same standing current
-f0:
+f0: netlist
 	@mkdir -p build/sweeps
 	sed -e 's/^XGM2  ERRP  ERRN/XGM2  ERRN  ERRN/' \
 	    -e 's/^\.subckt saccade_tank /.subckt saccade_tank_f0 /' \
 	    -e 's/^\.ends saccade_tank$$/.ends saccade_tank_f0/' \
 	    cells/saccade_tank.spice > build/sweeps/saccade_tank_f0.spice
 	$(SIGNOFF) sim sweeps/sweeps.toml vco_f0 --corner tt --out build/f0
+
+# block benches at the crossed corners, once before the corners count as closed
+crossings: netlist
+	@mkdir -p build/crossings
+	for bench in core_cv offset ota gm2_dc; do \
+	    for corner in ff_low_hot ss_high_cold ss_hot ff_cold ss_rc_low ff_rc_high; do \
+	        $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
+	            > build/crossings/$$bench-$$corner.txt || exit 1; \
+	    done; \
+	done
 
 # block benches at tt, run while a block is designed
 blocks:
@@ -49,17 +59,45 @@ test:
 	tclsh tests/all.tcl
 
 signoff:
+	$(SIGNOFF) run signoff/vco_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 lock:
 	$(SIGNOFF) lock
 
 # ------------------------------------------------------------------------------
+# Layout of the core
+# ------------------------------------------------------------------------------
+
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/vco_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl build/layout/vco_core.gds \
+	    > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/vco_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+# Magic's netlist with parallel fingers folded, which the macro's benches simulate
+netlist: layout
+	$(SIGNOFF) extract signoff/vco_core.toml vco_core
+	@mkdir -p build/pex
+	tclsh layout/merge_fingers.tcl build/extracted/vco_core.spice build/pex/vco_core.spice
+
+pex: netlist
+	$(SIGNOFF) run signoff/vco_core.toml
+
+layout-png:
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/vco_core.gds doc/vco_core_layout.png
+
+# ------------------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------------------
 # Each target fails until its part exists, and signoff/pending lists it.
 
-layout pex model sweep-f datasheet:
+model sweep-f datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 
