@@ -8,11 +8,11 @@ XMB0 PB   NBIAS VSS  VSS sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16 as=1.
 XMP0 PB   PB    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=1    ad=2.32 as=2.32 pd=16.58  ps=16.58   $ LVT for headroom at ss and 1.62 V
 
 * soft start
-* The tail gates charge through 60 kohm, so the cell's current ramps in over
-* about 60 ns after enable and the amplitude rises no faster than the detector
-* and the error network can follow. The gates start at VDD, so the first
-* 25 ns pass before the tails conduct.
-XRS  PB   PS   VSS       sky130_fd_pr__res_high_po   w=0.35 l=10.5                                        $ 60 kohm
+* The 20 uA reference pulls the tail gates down from near VDD through 15 kohm
+* onto their own gate capacitance and XCS, so the cell's current ramps in between
+* about 20 and 50 ns after enable and the amplitude rises no faster than the
+* detector and the error network can follow.
+XRS  PB   PS   VSS       sky130_fd_pr__res_high_po   w=0.35 l=16                                          $ 15 kohm
 XCS  VDD  PS   VDD  VDD  sky130_fd_pr__pfet_01v8     w=5    l=10   ad=1.45 as=1.45 pd=10.58  ps=10.58   $ 0.45 pF gate capacitor
 
 * split tail

@@ -133,7 +133,12 @@ after the preset switch opened, and it drifted up 70 mV, which gave 0.86 V. With
 the preset also halved, the start-up itself stayed under 0.8 V, but the
 integrator's join then stepped VCTRL (item 13). The start-up now runs on the
 halved preset and the ramping Gm2 cell under proportional control, and the
-integrator joins after about 100 ns to trim.
+integrator joins after about 100 ns to trim. Even so, the extracted core's
+start-up peaked at 0.85 V at tt and ss and the stress reached 1.948 V at tt,
+2 mV inside the limit. The coupling capacitors went from four to three times the
+varactor maximum, which passes about three quarters of the swing to the gates
+and gives 27 mV or more of margin at every corner (tuning bench, extracted core,
+at the cost of about 10% of each code's span).
 
 13. Integrator join stepping VCTRL
 ==================================

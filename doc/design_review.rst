@@ -220,10 +220,12 @@ netlist was the schematic or the extracted core.
        and the start-up rang. Only the tuning run, starting at 0.2 V, judged the
        stress.
      - Oxide reliability
-     - Preset halved, Gm2 cell's tail bias ramped in through 60 kohm, integrator
-       held for about 100 ns with its output gate at a replica's balance voltage
-       and released a few ns after its output stage joins. The tuning run starts
-       up at VTUNE = 1.6 V.
+     - Preset halved, Gm2 cell's tail bias ramped in through a filter on the
+       tails' gate, integrator held for about 100 ns with its output gate at a
+       replica's balance voltage and released a few ns after its output stage
+       joins, and coupling capacitors at three times the varactor maximum, so
+       the gates see about three quarters of the tank swing. The tuning run
+       starts up at VTUNE = 1.6 V.
      - varactor_stress at every corner, on the extracted core (tuning bench, in
        CI).
    * - C4
@@ -284,12 +286,15 @@ following table.
        phase margin at ff (49.7 degrees, ota bench, schematic).
      - amplitude_mismatch and integrator_stability (in CI).
    * - R4
-     - A 200 kohm filter on the Gm2 tails' gate reached 90% of the tail current
-       only after 312 ns at tt, because the gate starts at VDD, so F was still
-       rising at the reference step at ss.
+     - The plan gave the filter on the Gm2 tails' gate as 200 kohm and 0.45 pF.
+       Worked from the gate's start near VDD, such a filter reaches 90% of the
+       tail current only after 312 ns at tt, so F would still be rising at the
+       reference step at ss.
      - Start-up, settling
-     - 60 kohm, so the tails conduct after about 25 ns and reach their current
-       well before the integrator joins.
+     - The resistor drawn is 15 kohm. The ramp is set by the 20 uA reference
+       charging the tails' gates, which settle within about 50 ns of enable at
+       ss (vco bench, extracted core), well before the integrator joins and the
+       reference steps.
      - startup and settling rows at every corner (in CI).
    * - R5
      - Frequency pushing, with the varactor wells on VDD, is far above the

@@ -50,8 +50,8 @@ set r2n_res               {2.85 236.6   5}   ;# XR2N
 set rd_res                {2.85  94.3   2}   ;# XRD
 set r3n_res               {0.69 110.0   2}   ;# XR3N
 
-set couple_mim            {30.0 30.0  4}     ;# XCP, XCN
-set fixed_mim             { 8.2  8.2  1}     ;# XF1, XF2
+set couple_mim            {30.0 30.0  3}     ;# XCP, XCN
+set fixed_mim             { 8.9  8.9  1}     ;# XF1, XF2
 set shunt_mim             {25.2 25.2  1}     ;# XFP, XFN
 set bank_mim              {13.2 13.2  1}     ;# XB0P to XB1BN
 set hold_mim              {22.0 22.0  1}     ;# XCH, XCR
