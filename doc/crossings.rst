@@ -73,49 +73,49 @@ output current and the slope N Gm2.
      - i_balance_ma
      - N Gm2 (mS)
    * - ff_low_hot
-     - 1839.7
-     - 2189.6
-     - 350.0
+     - 1863.3
+     - 2178.4
+     - 315.1
      - 0.309
      - 54.7
      - 1.973
      - 12.9
    * - ss_high_cold
-     - 1808.2
-     - 2191.7
-     - 383.5
+     - 1834.6
+     - 2181.3
+     - 346.7
      - -0.080
      - 60.4
      - 1.058
      - 39.9
    * - ss_hot
-     - 1815.3
-     - 2190.5
-     - 375.2
+     - 1841.2
+     - 2180.1
+     - 339.0
      - 0.316
      - 52.9
      - 1.255
      - 26.5
    * - ff_cold
-     - 1824.2
-     - 2190.9
-     - 366.8
+     - 1849.0
+     - 2179.7
+     - 330.7
      - 0.040
      - 60.8
      - 1.149
      - 37.8
    * - ss_rc_low
-     - 1688.1
-     - 2048.7
-     - 360.6
+     - 1706.9
+     - 2029.3
+     - 322.4
      - -0.089
      - 59.0
      - 0.826
      - 31.4
    * - ff_rc_high
-     - 1964.2
-     - 2336.5
-     - 372.2
+     - 1996.0
+     - 2334.5
+     - 338.4
      - 0.158
      - 58.6
      - 1.389
@@ -124,11 +124,11 @@ output current and the slope N Gm2.
 3. Findings
 ===========
 
-Every core span exceeds the 146 fF that the band needs, and with the bank's
-step of about 139 fF some code spans the band's 2033 to 2179 fF (the tank's
-2053 to 2199 fF less about 20 fF of macro loads) at every crossing. The tightest
-case is ss_rc_low on code 1, with about 9 fF (5 MHz) to spare at the low end of
-the band, from this small-signal estimate. The detector's null amplitude stays
+Every core span exceeds the 146 fF that the band needs. With the bank's step of
+about 139 fF (tank_caps_cv bench at tt), some code spans the band's 2033 to
+2179 fF (the tank's 2053 to 2199 fF less about 20 fF of macro loads) at every
+crossing, with at least 31 fF (about 17 MHz) to spare, in this small-signal
+estimate. The tightest case is ff_low_hot on code 1. The detector's null amplitude stays
 within -0.09 to +0.32 dB and the OTA's margin within 52.9 to 60.8 degrees.
 
 The Gm2 cell misses the project's own gm2_balance row at ff_low_hot: its balanced

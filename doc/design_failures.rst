@@ -170,5 +170,18 @@ The extracted core has 340 to 370 fF more capacitance across TP and TN than the
 schematic at tt (core bench), mostly from the coupling of the varactor fingers'
 gates to their contacts and from the MIM bottom plates on the gate nodes. The
 first extracted run oscillated at 2.278 GHz at tt on the nominal code. XF1 and
-XF2, the MIM across the tank, shrink from 12 to 7 um so that the extracted band
-is centred, and the schematic alone now runs about 10% high in frequency.
+XF2, the MIM across the tank, shrink from 12 to 8.9 um (with the coupling of
+item 12) so that the extracted band is centred, and the schematic core alone
+runs high in frequency.
+
+16. Bank switch nodes kicked below ground at a code change
+==========================================================
+
+With the off-state nodes held at half of VDD, the start-up and the steady
+states keep them above 0.5 V. When a bit turns off, the falling gate of its
+switch couples through the switch's gate capacitance into both nodes, which
+drop to -0.39 V at ss and -0.49 V at ff (tuning bench, extracted core, bit 0 at
+1100 ns) and recover through the divider over some tens of ns. The bits are
+static, so the kick comes only with a code change. It is open and listed in
+signoff/pending. A slower gate edge or a lower divider resistance would shrink
+it, at the cost of area or of tank Q.
