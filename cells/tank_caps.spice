@@ -13,7 +13,7 @@ XCP   TP    gp    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3                      
 XCN   TN    gn    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3                                              $ matches XCP
 XRP   gp    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=9.5                                          $ 5 kohm, gates follow VTUNE ramps
 XRN   gn    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=9.5                                          $ matches XRP
-XVP   VTUNE gp    VTUNE VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=420 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ 390 fF span per code at tt
+XVP   VTUNE gp    VTUNE VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=420 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ 300 fF span per code or more
 XVN   VTUNE gn    VTUNE VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=420 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ matches XVP
 
 * fixed capacitance

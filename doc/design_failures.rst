@@ -171,8 +171,8 @@ schematic at tt (core bench), mostly from the coupling of the varactor fingers'
 gates to their contacts and from the MIM bottom plates on the gate nodes. The
 first extracted run oscillated at 2.278 GHz at tt on the nominal code. XF1 and
 XF2, the MIM across the tank, shrink from 12 to 8.9 um (with the coupling of
-item 12) so that the extracted band is centred, and the schematic core alone
-runs high in frequency.
+item 12) so that the extracted band is centred. The schematic core alone now
+runs high, at 2.632 GHz against 2.439 GHz extracted (vco bench at tt).
 
 16. Bank switch nodes kicked below ground at a code change
 ==========================================================

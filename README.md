@@ -7,7 +7,9 @@ cap_mim_m3_1 bank. The amplitude loop uses loss-control feedback. A peak detecto
 and its replica measure the envelope, a two-stage Miller OTA integrates the error
 onto the tail gate VCTRL, and a degenerated Gm2 cell feeds the same error straight
 into the tail current through a mirror of gain 27.5, so the detected amplitude also
-acts on the tank's loss at once.
+acts on the tank's loss at once. The pair, tail, varactors, bank and detector are
+drawn as one core, vco_core, by a Magic Tcl script, and the macro is signed off
+on the core's extracted netlist.
 
 ```
                  VDD (coil centre tap)
@@ -17,6 +19,7 @@ acts on the tank's loss at once.
      TP ----+--------------+---------------+---------- TN
             |              |               |
         core_pair      tank_caps        env_det ---- ERRP, ERRN ----+--------------+
+        (drawn together as vco_core)                                |              |
         pair, tail,    varactors,       followers,                  |              |
         EN switch      MIM bank         replica,               integrator      gm2_cell
             |              |            error network          Miller OTA      PMOS pair,
@@ -122,7 +125,7 @@ The core is signed off by `signoff run signoff/vco_core.toml`, which ends
 SIGNOFF PASS: no DRC error in KLayout or in Magic's full rules, an LVS match of
 the layout against cells/vco_core.spice and its three blocks, and the core's own
 row core_span (capacitance span across TP and TN, code 0, at least 146 fF) met
-at every corner. The planted layout fault, a replica device drawn in a peak
+with 330.5, 348.1 and 301.9 fF at tt, ss and ff. The planted layout fault, a replica device drawn in a peak
 follower's place, is caught by LVS. The core is 91,283 um2. Its layout, drawn by
 layout/vco_core.tcl, is shown below (`make layout-png`).
 
@@ -157,12 +160,20 @@ schematic core.
 
 ## 5. Run notes
 
-A run of .ci/run on a clean clone with an empty HOME took BENCH_WALL s of wall
-time on 8 cores and ended SIGNOFF PASS for vco_core and SIGNOFF OPEN for
-saccade_tank. The macro's bench times, from .ci/bench_times.tcl, are listed
-below.
+A run of .ci/run on a clean clone with an empty HOME took 707 s of wall time on
+8 cores and ended SIGNOFF PASS for vco_core and SIGNOFF OPEN for saccade_tank,
+with only model_agreement open. The macro's bench times, from
+.ci/bench_times.tcl, are listed below. Each bench's time limit in
+signoff/saccade_tank.toml is about twice its longest run.
 
-BENCH_TABLE
+| Bench | Runs | Longest run (s) | All runs (s) |
+|---|---|---|---|
+| vco | 3 | 178 | 527 |
+| tuning | 3 | 596 | 1770 |
+| offset | 30 | 39 | 930 |
+| ota | 3 | 2 | 5 |
+| pushing | 1 | 128 | 128 |
+| gm2_dc | 3 | 1 | 2 |
 
 The extracted core folded by `make netlist` has 22 transistors against 1,052 in
 Magic's own netlist, with the same 363 capacitors, and the vco bench runs in a
