@@ -164,7 +164,7 @@ A run of .ci/run on a clean clone with an empty HOME took 707 s of wall time on
 8 cores and ended SIGNOFF PASS for vco_core and SIGNOFF OPEN for saccade_tank,
 with only model_agreement open. The macro's bench times, from
 .ci/bench_times.tcl, are listed below. Each bench's time limit in
-signoff/saccade_tank.toml is about twice its longest run.
+signoff/saccade_tank.toml is two to five times its longest run.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
