@@ -13,8 +13,9 @@ XMM  NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16 
 XPD  NBIAS ENB  VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ holds NBIAS low while disabled
 
 * tail replica, on while disabled
-* The preset is half the running tail current. The Gm2 path ramps in the rest
-* at start-up, so the tank does not start at full current and overshoot.
+* The preset, about 0.75 mA, is well under the running tail current. The Gm2
+* path ramps in the rest at start-up, so the tank does not start at full current
+* and overshoot.
 XSR  IBIAS ENB  VREPL VSS sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ steers IBIAS into the replica
 XMR  VREPL VREPL VSS VSS sky130_fd_pr__nfet_01v8 w=3.2  l=0.5  ad=0.93  as=0.93  pd=7.18  ps=7.18   $ tail width over 37.5, about 0.75 mA
 

@@ -78,7 +78,7 @@ belong to the benches.
 | VCTRL | analog out | tail gate, for a slaved Q-enhanced filter |
 
 While EN is low the tail is cut, NBIAS is held at VSS and VCTRL is preset from a
-tail replica to about half the running tail current. When EN rises the tank
+tail replica to about 0.75 mA, well under the running tail current. When EN rises the tank
 starts from the preset, the Gm2 cell's current ramps in over about 20 to 50 ns
 and brings the amplitude near the setpoint under proportional control, and the
 integrator's output stage joins about 90 ns after EN to remove the static error.
@@ -164,7 +164,9 @@ A run of .ci/run on a clean clone with an empty HOME took 707 s of wall time on
 8 cores and ended SIGNOFF PASS for vco_core and SIGNOFF OPEN for saccade_tank,
 with only model_agreement open. The macro's bench times, from
 .ci/bench_times.tcl, are listed below. Each bench's time limit in
-signoff/saccade_tank.toml is two to five times its longest run.
+signoff/saccade_tank.toml is four to eight times its longest run, because two
+sign-off runs sharing these 8 cores took more than twice as long and timed out
+at tighter limits.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
