@@ -164,7 +164,7 @@ A run of .ci/run on a clean clone with an empty HOME took 707 s of wall time on
 8 cores and ended SIGNOFF PASS for vco_core and SIGNOFF OPEN for saccade_tank,
 with only model_agreement open. The macro's bench times, from
 .ci/bench_times.tcl, are listed below. Each bench's time limit in
-signoff/saccade_tank.toml is four to eight times its longest run, because two
+signoff/saccade_tank.toml is at least four times its longest run, because two
 sign-off runs sharing these 8 cores took more than twice as long and timed out
 at tighter limits.
 
