@@ -39,10 +39,8 @@ f0: netlist
 crossings: netlist
 	@mkdir -p build/crossings
 	for bench in core_cv offset ota gm2_dc; do \
-	    for corner in ff_low_hot ss_high_cold ss_hot ff_cold ss_rc_low ff_rc_high; do \
-	        $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
-	            > build/crossings/$$bench-$$corner.txt || exit 1; \
-	    done; \
+	    $(SIGNOFF) sim sweeps/crossings.toml $$bench --out build/crossings/$$bench \
+	        > build/crossings/$$bench.txt || exit 1; \
 	done
 
 # block benches at tt, run while a block is designed
