@@ -229,6 +229,17 @@ proc port_label {channel net} {
     port make
 }
 
+# Guard ring taps on both sides at height y, ring_x being the centre of the
+# ring's side contacts.
+proc ring_taps {row cx y ring_x net side} {
+    foreach s {-1 1} {
+        set x [expr {$cx + $s * ($ring_x + 0.45)}]
+        rect m1 [expr {$cx + $s * $ring_x}] [expr {$y - 0.2}] [expr {$x + $s * 0.2}] [expr {$y + 0.2}]
+        stack $x $y
+        riser $net $x $y $side $row
+    }
+}
+
 # ==============================================================================
 # MOS blocks
 # ==============================================================================
@@ -428,14 +439,8 @@ proc mos_block {row type w l cx cy flip devices directions} {
     }
 
     # guard ring
-    set ring_net [dict get $directions ring]
-    lassign $ring_net net side
-    foreach s {-1 1} {
-        set x [expr {$cx + $s * ($ring_x + 0.45)}]
-        rect m1 [expr {$cx + $s * $ring_x}] [expr {$cy - 0.2}] [expr {$x + $s * 0.2}] [expr {$cy + 0.2}]
-        stack $x $cy
-        riser $net $x $cy $side $row
-    }
+    lassign [dict get $directions ring] net side
+    ring_taps $row $cx $cy $ring_x $net $side
     return [list [expr {$cy - $ring_y}] [expr {$cy + $ring_y}]]
 }
 
@@ -476,12 +481,7 @@ proc small_mos {row type w l cx cy flip gate source drain directions} {
 
     lassign [dict get $directions ring] net side
     set y [expr {$side eq "up" ? $cy + $ring_y - 0.4 : $cy - $ring_y + 0.4}]
-    foreach s {-1 1} {
-        set x [expr {$cx + $s * ($ring_x + 0.45)}]
-        rect m1 [expr {$cx + $s * $ring_x}] [expr {$y - 0.2}] [expr {$x + $s * 0.2}] [expr {$y + 0.2}]
-        stack $x $y
-        riser $net $x $y $side $row
-    }
+    ring_taps $row $cx $y $ring_x $net $side
     return [list [expr {$cy - $ring_y}] [expr {$cy + $ring_y}]]
 }
 
@@ -501,7 +501,7 @@ proc res_block {row spec cx cy flip end_a end_b side_a side_b} {
         [list w $w l [expr {$length / $segments}] nx $segments viagl 100 viagr 100]]
     place $cell $cx $cy $flip
     res_wiring $row $spec $cx $cy $flip $end_a $end_b $side_a $side_b
-    res_ring $row $cx $cy [expr {(($segments - 1) * ($w + 0.48) + $w) / 2.0 + 0.565}] $side_a
+    ring_taps $row $cx $cy [expr {(($segments - 1) * ($w + 0.48) + $w) / 2.0 + 0.565}] VSS $side_a
     set ring_y [expr {[res_height $spec] / 2.0}]
     return [list [expr {$cy - $ring_y}] [expr {$cy + $ring_y}]]
 }
@@ -531,16 +531,6 @@ proc res_wiring {row spec cx cy flip end_a end_b side_a side_b} {
                                 [lindex $xs end] $yb $end_b $side_b] {
         stack $x $y
         riser $net $x $y $side $row
-    }
-}
-
-# guard ring taps, ring_x being the centre of the ring's side contacts
-proc res_ring {row cx cy ring_x side} {
-    foreach s {-1 1} {
-        set x [expr {$cx + $s * ($ring_x + 0.45)}]
-        rect m1 [expr {$cx + $s * $ring_x}] [expr {$cy - 0.2}] [expr {$x + $s * 0.2}] [expr {$cy + 0.2}]
-        stack $x $cy
-        riser VSS $x $cy $side $row
     }
 }
 
@@ -616,7 +606,7 @@ proc res_array {row cx cy members} {
             res_wiring $row $spec [expr {$cx + $x}] $cy 0 $end_a $end_b $side_a $side_b
         }
     }
-    res_ring $row $cx $cy [expr {$width / 2.0}] down
+    ring_taps $row $cx $cy [expr {$width / 2.0}] VSS down
     return [list [expr {$cy - $height / 2.0}] [expr {$cy + $height / 2.0}]]
 }
 
