@@ -80,6 +80,16 @@ proc tuning {name laws amplitudes args} {
     return $tuning_cache($name)
 }
 
+# Figures of a pushing case, computed once.
+proc pushing {name args} {
+    global pushing_cache
+    if {![info exists pushing_cache($name)]} {
+        set raw [meas::read_raw [file join [case_folder pushing $name {*}$args] pushing.raw]]
+        set pushing_cache($name) [meas::pushing_figures [meas::pick $raw {time v(tp) v(tn) v(vdd)}]]
+    }
+    return $pushing_cache($name)
+}
+
 # A short sine on a non-uniform grid, as {t y}.
 proc sine {amplitude frequency stop {offset 0.0}} {
     global pi
@@ -407,22 +417,23 @@ test tuning-2.6 {only the falling part of a turning curve counts} -body {
 # ------------------------------------------------------------------------------
 
 test pushing-1.1 {pushing of 20 MHz/V} -body {
-    set folder [case_folder pushing rising]
-    set raw [meas::read_raw [file join $folder pushing.raw]]
-    dict get [meas::pushing_figures [meas::pick $raw {time v(tp) v(tn) v(vdd)}]] mhz_per_v
+    dict get [pushing rising] mhz_per_v
 } -match within -result {20.0 0.5}
 
 test pushing-1.2 {negative pushing on a falling step reads its magnitude} -body {
-    set folder [case_folder pushing falling -supply_step -0.05 -pushing -20.0]
-    set raw [meas::read_raw [file join $folder pushing.raw]]
-    dict get [meas::pushing_figures [meas::pick $raw {time v(tp) v(tn) v(vdd)}]] mhz_per_v
+    dict get [pushing falling -supply_step -0.05 -pushing -20.0] mhz_per_v
 } -match within -result {20.0 0.5}
 
 test pushing-1.3 {pushing of 40 MHz/V} -body {
-    set folder [case_folder pushing double -pushing 40.0]
-    set raw [meas::read_raw [file join $folder pushing.raw]]
-    dict get [meas::pushing_figures [meas::pick $raw {time v(tp) v(tn) v(vdd)}]] mhz_per_v
+    dict get [pushing double -pushing 40.0] mhz_per_v
 } -match within -result {40.0 0.5}
+
+test pushing-1.4 {frequency falling as the supply rises reads its magnitude} -body {
+    set figures [pushing pulled -pushing -20.0]
+    list [expr {[dict get $figures f_after_mhz] < [dict get $figures f_before_mhz]}] \
+        [expr {[dict get $figures vdd_after_v] > [dict get $figures vdd_before_v]}] \
+        [format %.0f [dict get $figures mhz_per_v]]
+} -result {1 1 20}
 
 # ------------------------------------------------------------------------------
 # Raw files
