@@ -435,6 +435,14 @@ test pushing-1.4 {frequency falling as the supply rises reads its magnitude} -bo
         [format %.0f [dict get $figures mhz_per_v]]
 } -result {1 1 20}
 
+test pushing-2.1 {frequency kicks just outside the window before the step} -body {
+    # The step is at 80 ns, so the window runs from 35 to 75 ns. Kicks sit
+    # 0.1 ns outside both of its ends, clear of the samples that place its
+    # first and last crossings, and in the settling after the step.
+    dict get [pushing kicked -kicks {{30.0 34.9 200.0} {75.1 80.0 200.0} {80.0 110.0 -100.0}}] \
+        mhz_per_v
+} -match within -result {20.0 0.5}
+
 # ------------------------------------------------------------------------------
 # Raw files
 # ------------------------------------------------------------------------------

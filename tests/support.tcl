@@ -270,7 +270,8 @@ proc support::tuning_case {dir laws amplitudes args} {
 }
 
 # pushing.raw in dir: the supply steps by -supply_step at -at ns with a 1 ns
-# edge, and the frequency follows by -pushing MHz/V.
+# edge, and the frequency follows by -pushing MHz/V. -kicks adds frequency
+# offsets over spans, as a list of {from to MHz}.
 proc support::pushing_case {dir args} {
     variable pi
     variable carrier
@@ -278,7 +279,7 @@ proc support::pushing_case {dir args} {
     variable noise
     variable vdd
     set options [dict merge {
-        -stop 160.0 -at 80.0 -supply_step 0.05 -pushing 20.0
+        -stop 160.0 -at 80.0 -supply_step 0.05 -pushing 20.0 -kicks {}
         -names {time v(tp) v(tn) v(vdd)} -format binary -seed 5
     } $args]
     support::reseed [dict get $options -seed]
@@ -293,6 +294,7 @@ proc support::pushing_case {dir args} {
     set at [dict get $options -at]
     set supply_step [dict get $options -supply_step]
     set pushing [dict get $options -pushing]
+    set kicks [dict get $options -kicks]
     foreach t $times error [support::noise $times $noise] {
         set edge [expr {min(1.0, max(0.0, $t - $at + 0.5))}]
         set supply [expr {$vdd + $supply_step * $edge}]
@@ -302,7 +304,15 @@ proc support::pushing_case {dir args} {
         }
         set previous_t $t
         set previous_f $frequency
-        set vd [expr {0.6 * sin($phase) + $error}]
+
+        # Integrate kicks exactly. A trapezoid across a kick's edge shifts the
+        # nearest crossings by enough to show in a 40 ns frequency.
+        set kicked $phase
+        foreach kick $kicks {
+            lassign $kick from to offset
+            set kicked [expr {$kicked + 2e-3 * $pi * $offset * max(0.0, min($t, $to) - $from)}]
+        }
+        set vd [expr {0.6 * sin($kicked) + $error}]
         lappend tp       [expr {$common + 0.5 * $vd}]
         lappend tn       [expr {$common - 0.5 * $vd}]
         lappend supplies $supply
