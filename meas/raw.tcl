@@ -143,6 +143,12 @@ proc meas::read_binary {channel path count points} {
     if {[string length $data] != $size} {
         error "$path: truncated, [string length $data] of $size data bytes"
     }
+    # ngspice writes nothing after the last point, so more bytes mean a header
+    # that understates the points. Refuse them rather than drop part of the run.
+    set extra [string length [read $channel]]
+    if {$extra > 0} {
+        error "$path: $extra data bytes beyond the $points points of the header"
+    }
     binary scan $data q* values
     return $values
 }
@@ -173,6 +179,10 @@ proc meas::read_ascii {channel path count points} {
     }
     if {$point < $points} {
         error "$path: truncated, $point of $points points"
+    }
+    set extra [expr {[llength $tokens] - $points * ($count + 1)}]
+    if {$extra > 0} {
+        error "$path: $extra entries beyond the $points points of the header"
     }
     return $values
 }

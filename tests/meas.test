@@ -90,6 +90,16 @@ proc pushing {name args} {
     return $pushing_cache($name)
 }
 
+# Copy of a run folder's raw file whose header declares fewer points than it holds.
+proc understated {folder file name dropped} {
+    global scratch
+    set copy [file join $scratch $name]
+    file mkdir $copy
+    file copy -force [file join $folder $file] $copy
+    support::understate_points [file join $copy $file] $dropped
+    return $copy
+}
+
 # A short sine on a non-uniform grid, as {t y}.
 proc sine {amplitude frequency stop {offset 0.0}} {
     global pi
@@ -506,6 +516,16 @@ test raw-1.10 {NaN in the data} -body {
     meas::read_raw [file join $folder vco.raw]
 } -returnCodes error -match glob -result {*NaN*}
 
+test raw-1.11 {header declaring fewer points than the data} -body {
+    meas::read_raw [file join $cases trailing vco.raw]
+} -returnCodes error -match glob -result {*400 data bytes beyond the 188 points*}
+
+test raw-1.12 {ascii file with one point more than its header declares} -body {
+    set folder [understated [case_folder vco short_ascii -stop 20.0 -format ascii] \
+        vco.raw trailing_ascii 1]
+    meas::read_raw [file join $folder vco.raw]
+} -returnCodes error -match glob -result {*6 entries beyond*}
+
 # ------------------------------------------------------------------------------
 # Post scripts
 # ------------------------------------------------------------------------------
@@ -546,12 +566,12 @@ test post-2.1 {vco post script fails on bad or missing files} -body {
     set folder [file join $scratch empty]
     file mkdir $folder
     lmap folder [list $folder [file join $cases truncated] [file join $cases garbled] \
-            [file join $cases complex] [case_folder vco no_supply]] {
+            [file join $cases complex] [file join $cases trailing] [case_folder vco no_supply]] {
         set run [support::run_post $vco_post $folder]
         list [expr {[dict get $run status] != 0}] [expr {[dict get $run error] ne ""}] \
             [dict size [dict get $run figures]]
     }
-} -result {{1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0}}
+} -result {{1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0}}
 
 test post-2.2 {tuning and pushing post scripts fail on missing files} -body {
     set folder [file join $scratch empty]
@@ -566,6 +586,12 @@ test post-2.3 {vco post script fails on a run too short for its windows} -body {
     set run [support::run_post $vco_post [case_folder vco short_run -stop 500.0]]
     list [expr {[dict get $run status] != 0}] [dict size [dict get $run figures]]
 } -result {1 0}
+
+test post-2.4 {pushing post script fails on one point beyond its header} -body {
+    set folder [understated [case_folder pushing rising] pushing.raw pushing_trailing 1]
+    set run [support::run_post $pushing_post $folder]
+    list [expr {[dict get $run status] != 0}] [dict get $run error] [dict size [dict get $run figures]]
+} -match glob -result {1 {*32 data bytes beyond*} 0}
 
 cleanupTests
 file delete -force $temporary

@@ -322,6 +322,21 @@ proc support::pushing_case {dir args} {
     support::write_selected [file join $dir pushing.raw] $columns $options
 }
 
+# Rewrites the header of a raw file to declare fewer points than it holds.
+proc support::understate_points {path dropped} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    if {![regexp -indices {No\. Points: (\d+)\n} $data -> digits]} {
+        error "$path has no No. Points line"
+    }
+    set points [string range $data {*}$digits]
+    set data [string replace $data {*}$digits [expr {$points - $dropped}]]
+    set channel [open $path wb]
+    puts -nonewline $channel $data
+    close $channel
+}
+
 proc support::seconds {times} {
     lmap time $times {expr {$time * 1e-9}}
 }

@@ -44,3 +44,8 @@ write_bytes [file join $here miscounted vco.raw] \
 # complex data
 write_bytes [file join $here complex vco.raw] \
     [string map [list "Flags: real\n" "Flags: complex\n"] $intact]
+
+# header that declares fewer points than the data holds
+set trailing [file join $here trailing vco.raw]
+write_bytes $trailing $intact
+support::understate_points $trailing 10
