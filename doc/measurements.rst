@@ -40,13 +40,19 @@ Times are in ns, EN rises at 10 ns and VREF steps up by 10% at 400 ns.
      - The last time after 400 at which A lies outside 2% of the step around
        A_end, less 400. A_end is extrapolated as a first-order tail through the
        mean envelope over 590 to 600, 640 to 650 and 690 to 700. No value if A at
-       700 is outside the band, if A has not settled by 650, or if A_end - A0 is
-       under half of the expected 10%.
+       700 is outside the band or if A has not settled by 650.
    * - overshoot_pct
-     - The largest excursion of A past A_end after 400, as a share of the step.
+     - The largest excursion of A past A_end after 400, as a share of the step
+       A_end - A0.
    * - startup_ns
      - From EN's midpoint to the last time before 395 at which A lies outside 5%
-       of A_end/1.10. No value if A moves by more than 1% between 345 and 395.
+       of A_end/1.10. No value if EN never rises through its midpoint, if A_end
+       is not positive, if A moves by more than 1% of A_end/1.10 between 345 and
+       395, if A at 395 is outside the band, or if A never lies outside the band
+       or last enters it before EN's midpoint.
+
+settle_ns and overshoot_pct have no value if A_end - A0 is under 5% of A0, half
+the expected step.
 
 3. Figures of the other benches
 ===============================
@@ -57,14 +63,18 @@ the code from B1 and B0. amp_dev_db is printed once for every hold, from the mea
 envelope 20 to 5 ns before the hold ends, and every printed value is judged.
 cover_mhz is the best, over codes, of the smaller of 2400 MHz less the lowest and
 the highest frequency less 2483.5 MHz, taken over the longest VTUNE range in which
-the frequency, smoothed over 16 cycles, falls as VTUNE rises. vg_peak_v is the
-largest gate-to-channel voltage of either varactor over the whole run. The run
-starts up at VTUNE = 1.6 V, so vg_peak_v includes the start-up overshoot at the
-highest VTUNE.
+the frequency, smoothed over 16 cycles, falls as VTUNE rises. Within that range no
+smoothed point may lie more than 0.2 MHz above the lowest one at a lower VTUNE.
+vg_peak_v is the largest gate-to-channel voltage of either varactor over the whole
+run. The run starts up at VTUNE = 1.6 V, so vg_peak_v includes the start-up
+overshoot at the highest VTUNE.
 
-In the pushing bench mhz_per_v is the change of the mean frequency over 40 ns
-before the supply step and over the last 40 ns of the run, divided by the change
-of VDD.
+In the pushing bench the supply step is placed where VDD first crosses the
+midpoint between its mean over the first 20% and over the last 10% of the run.
+mhz_per_v is the magnitude of the change in frequency between a 40 ns window that
+ends 5 ns before the step and the last 40 ns of the run, divided by the magnitude
+of the change in mean VDD between the same windows. Each frequency is counted in
+whole cycles, as for freq_ghz.
 
 In the offset bench the drawn core runs with its pair held off and ideal sources
 on TP and TN. The operating point nulls the whole error path through a DC level
