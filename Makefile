@@ -91,11 +91,23 @@ layout-png:
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/vco_core.gds doc/vco_core_layout.png
 
 # ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# DATASHEET_RUNS names signoff sim output folders whose rows the sign-off run lacks.
+
+DATASHEET_RUNS ?=
+
+datasheet:
+	@/usr/bin/python3 -c 'import matplotlib' 2>/dev/null || \
+	    { apt-get update -q && apt-get install -y -q python3-matplotlib; }
+	/usr/bin/python3 doc/datasheet.py $(addprefix --run ,$(DATASHEET_RUNS))
+
+# ------------------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------------------
 # Each target fails until its part exists, and signoff/pending lists it.
 
-model sweep-f datasheet:
+model sweep-f:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 
