@@ -42,7 +42,7 @@ With the planned attenuation of 0.6, ERRP sat at 0.58 V at ss, above the 0.52 V
 that a pfet_01v8_lvt pair with its tail can take at 1.62 V. The error network now
 attenuates by 0.45, which keeps ERRP and ERRN under that ceiling at ss. Their
 common mode at each corner, from the offset bench, is given in saccade-tank,
-section 5 (Run notes).
+section 9 (Run notes).
 
 5. Varactor C-V reversing at ss
 ===============================

@@ -11,6 +11,10 @@ acts on the tank's loss at once. The pair, tail, varactors, bank and detector ar
 drawn as one core, vco_core, by a Magic Tcl script, and the macro is signed off
 on the core's extracted netlist.
 
+The macro has no logic. EN and B1:B0 are static pins and the enable sequence is
+analog, so there is no RTL, Icarus bench or OpenROAD flow. The datasheet, with
+its plots, is generated into doc/datasheet.md by `make datasheet`.
+
 ```
                  VDD (coil centre tap)
                   |
@@ -29,7 +33,205 @@ on the core's extracted netlist.
                                  bias: IBIAS master, EN gating, VCTRL preset
 ```
 
-## 1. Use
+The main results come from the sign-off run `signoff run signoff/saccade_tank.toml`
+on the sources as committed, at the ss, tt and ff corners of the specification,
+except standby_current, which comes from the standby run of section 9. The drawn
+core (pair, tail, varactors, bank and detector) is simulated from its extracted
+layout, with Magic's capacitance and its fingers folded by `make netlist`. The
+integrator, the Gm2 cell and the bias block are schematics with junction areas and
+wire-load estimates, so signoff's own table labels the rows as schematic. In the
+source column, "extracted core" means vco_core extracted with the integrator, the
+Gm2 cell and the bias block as schematics, and "schematic" means that the bench
+holds only schematic blocks. The mismatch row is 30 fixed-seed samples at tt. No
+figure comes from the model, which does not exist yet. The table gives each row at
+each corner that it runs at.
+
+| Row | Limit | Unit | tt | ss | ff | Status | Run and source |
+|---|---|---|---|---|---|---|---|
+| oscillation_tt, freq_ghz | 2.400 to 2.4835 | GHz | 2.4389 | | | met | sign-off, vco, extracted core |
+| amplitude_tt, amp_dev_db | -1 to 1 | dB | 0.237 | | | met | sign-off, vco, extracted core |
+| amplitude, amp_dev_db | -1 to 1 | dB | 0.237 | 0.238 | -0.001 | met | sign-off, vco, extracted core |
+| amplitude_codes, tuning amp_dev_db | -1 to 1 | dB | 0.271 to 0.295 | 0.330 to 0.381 | -0.014 to 0.021 | met | sign-off, tuning, extracted core |
+| amplitude_mismatch, sigma of amp_err_db | at most 0.333 | dB | 0.096 | | | met | sign-off, offset, extracted core |
+| amplitude_spread_db (goal) | at most 1.0 | dB | 0.538 | | | met | sign-off, goal over the amplitude rows |
+| tuning, cover_mhz | at least 0 | MHz | 28.2 | 54.0 | 36.6 | met | sign-off, tuning, extracted core |
+| settling, settle_ns | at most 250 | ns | 39.2 | 58.6 | 39.6 | met, and the 100 ns stretch row | sign-off, vco, extracted core |
+| overshoot, overshoot_pct | at most 20 | % | 0.007 | 0.003 | 0.014 | met | sign-off, vco, extracted core |
+| startup, startup_ns | at most 400 | ns | 117.3 | 129.1 | 119.0 | met | sign-off, vco, extracted core |
+| integrator_stability, pm_deg | at least 45 | deg | 56.6 | 68.5 | 49.5 | met | sign-off, ota, extracted core |
+| hd3, hd3_dbc | at most -30 | dBc | -39.5 | -40.2 | -41.6 | met | sign-off, vco, extracted core |
+| supply_current, idd_ma | at most 7 | mA | 3.83 | | | met | sign-off, vco, extracted core |
+| pushing, mhz_per_v (stretch) | at most 30 | MHz/V | 27.6 | | | met | sign-off, pushing, extracted core |
+| model_agreement | at most 20 | % | | | | not built | none |
+| varactor_stress, vg_peak_v (project row) | at most 1.95 | V | 1.916 | 1.923 | 1.906 | met | sign-off, tuning, extracted core |
+| gm2_balance, i_balance_ma (project row) | at most 1.75 | mA | 1.19 | 0.82 | 1.41 | met | sign-off, gm2_dc, schematic |
+| standby_current, idd_off_ua (project row) | at most 60 | uA | 32.9 | 25.6 | 42.4 | met | standby run (section 9), standby, extracted core |
+
+## 1. Pins
+
+The macro's pins are listed below. The coil, the loads and the source impedances
+belong to the benches.
+
+| Pin | Direction | Min | Typ | Max | Unit | Use |
+|---|---|---|---|---|---|---|
+| VDD, VSS | supply | 1.62 | 1.8 | 1.98 | V | supply, VDD against VSS |
+| TP, TN | analog inout | | VDD | | V | coil ends and LO outputs, common mode at VDD |
+| VTUNE | analog in | 0.2 | | 1.6 | V | frequency falls as VTUNE rises |
+| B1, B0 | static in | 0 | | VDD | V | bank code, 1 adds about 125 fF per LSB |
+| EN | static in | 0 | | VDD | V | high runs the macro, low turns it off and presets VCTRL |
+| IBIAS | analog in | | 20 | | uA | sunk, from a source of at least 1 MOhm |
+| VREF | analog in | | 0.60 | | V | 0.6 V peak differential setpoint, through 1 kOhm |
+| VCTRL | analog out | | | | | tail gate, for a slaved Q-enhanced filter |
+
+## 2. Operating conditions
+
+The macro is signed off at the three corners of the specification, listed below.
+Slow is cold and at low supply, fast is hot and at high supply, and the passives
+follow the transistors.
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss | ss | 1.62 V | -40 C | high |
+| ff | ff | 1.98 V | 85 C | low |
+
+Every bench of the whole macro places it in the hookup of benches/hookup.spice,
+listed below.
+
+| Item | Value | Unit |
+|---|---|---|
+| coil across TP and TN, centre tap on VDD | 2 | nH |
+| coil's parallel resistance (Q 10) | 307 | ohm |
+| load on TP and on TN | 25 | fF |
+| load on VCTRL | 0.5 | pF |
+| IBIAS source, from its own supply | 20 | uA |
+| resistance in parallel with the IBIAS source | 1 | MOhm |
+| source resistance of VREF, EN, B0, B1 and VTUNE | 1 | kOhm |
+| start-up kick into TP, 1 ns long, 5 ns after EN | 10 | uA |
+
+The coil model in benches/coil.spice is two uncoupled 1 nH halves with 307 ohm
+across TP and TN. Its common-mode inductance (0.5 nH) is larger than a coupled
+centre-tapped coil's, the worst case for the second-harmonic common mode that the
+detector reads. The tank's common-mode shunt capacitors keep that common mode
+small with this coil. ngspice starts the tank balanced, so the kick stands in for
+the noise that starts a real oscillator.
+
+## 3. Normal operation
+
+While EN is low the tail is cut, NBIAS is held at VSS and VCTRL is preset from a
+tail replica to about 0.75 mA, well under the running tail current. When EN rises
+the tank starts from the preset, the Gm2 cell's current ramps in over about 20 to
+50 ns and brings the amplitude near the setpoint under proportional control, and
+the integrator's output stage joins about 90 ns after EN to remove the static
+error.
+
+In steady state the detector's output and its replica are compared with VREF
+through the error network, which gives ERRP and ERRN. The integrator drives VCTRL
+until the amplitude meets the setpoint, and the Gm2 cell adds a proportional term
+into SRC whose weight F is the loop gain of that path on its own (section 5.2).
+The bank bits are static, so a code change is a special case (section 4).
+
+## 4. Special cases
+
+When a bank bit turns off at a code change, its gate edge kicks the switch nodes
+below ground before the divider pulls them up to half of VDD (section 9). The
+bits are static, so the kick comes only with a code change, and it is listed in
+signoff/pending.
+
+At ss the IBIAS pin rises above VDD in the benches, because the steering switches
+in the bias block cannot pass 20 uA at 1.62 V and -40 C and the benches' ideal
+current source drives the pin past the supply (section 9). A real source would run
+out of compliance at VDD instead.
+
+## 5. Results
+
+The macro's main results are given in the table at the top. The results below
+detail the amplitude spread, the loop, the supply current and the core.
+
+### 5.1 Amplitude spread
+
+The goal amplitude_spread_db is the larger excursion of the amplitude rows from
+amplitude_tt (0.237 dB) over corners and codes, plus three sigma of the mismatch
+row. The highest amplitude is 0.381 dB (ss) and the lowest -0.014 dB (ff), so
+the larger excursion is 0.251 dB below, and with 0.287 dB of mismatch the spread
+is 0.538 dB.
+
+### 5.2 Loop and F
+
+The proportional path's weight is
+
+    F = K k a N Gm2
+
+where K is the change of the amplitude with the tail current, (2/pi) R for a
+current-limited pair with R the tank's loaded differential resistance. The factors
+are listed below. K, and so F, will be fitted by the model bench, which is not
+built yet.
+
+| Factor | Meaning | Value | Unit | Source |
+|---|---|---|---|---|
+| K | amplitude per tail current | fitted by the model bench | mV/mA | the coil's 307 ohm alone would give (2/pi) 307 ohm |
+| k | detector gain dVENV/dA | 0.365 (tt), 0.375 (ss), 0.356 (ff) | V/V | offset bench without mismatch, extracted core (section 9) |
+| a | attenuation of the error network | 0.45 | V/V | drawn resistor ratio |
+| N | gain of the mirror into SRC | 27.5 | A/A | drawn device ratio |
+| N Gm2 | slope of the Gm2 cell's output at balance | 31.8 (tt), 30.4 (ss), 28.0 (ff) | mS | sign-off, gm2_dc, schematic |
+| F | loop gain of the Gm2 path alone | fitted by the model bench | | K k a N Gm2 |
+
+The technique was compared on the extracted core with `make f0`, which puts both
+Gm2 inputs on ERRN (F = 0 at the same standing current). The settling and
+overshoot after the reference step are listed below against the nominal F of the
+sign-off run.
+
+| Case | Figure | Unit | tt | ss | ff |
+|---|---|---|---|---|---|
+| F = 0 (make f0) | settle_ns | ns | 20.5 | 44.1 | 34.7 |
+| F = 0 (make f0) | overshoot_pct | % | 1.27 | 0.10 | 2.89 |
+| nominal F | settle_ns | ns | 39.2 | 58.6 | 39.6 |
+| nominal F | overshoot_pct | % | at most 0.014 | | |
+
+The Gm2 path therefore damps the step but still slows settling, and the balance
+of integrator against Gm2 is listed in signoff/pending.
+
+### 5.3 Supply current
+
+The supply current is the mean current of the VDD source, which feeds the macro
+and the coil's centre tap. With EN high it is the supply_current row. With EN low
+it comes from the standby bench (section 9), at bank code 01, and is split below
+by where it flows.
+
+| Current with EN low | Unit | tt | ss | ff |
+|---|---|---|---|---|
+| supply current | uA | 32.9 | 25.6 | 42.4 |
+| out of the VREF pin into its source | uA | 6.6 | 3.5 | 10.5 |
+| remainder, bank dividers and leakage | uA | 26.3 | 22.1 | 31.9 |
+| into IBIAS, from its own source | uA | 21.0 | 17.6 | 21.2 |
+
+While EN is low the current sinks of the detector, the integrator and the Gm2 cell
+are off. Each bank bit has a divider of two 100 kOhm resistors from VDD to VSS,
+which draws about VDD/200 kOhm while the bit is off and about VDD/100 kOhm while
+it is on and its NMOS pulls the midpoint to VSS, so the standby current depends on
+the code. The peak followers and the replica still conduct, because TP and TN sit
+at VDD, and their current flows through the error network out of the VREF pin. The
+IBIAS current flows into the preset replica and is not part of the supply current.
+The standby_current row's limit of 60 uA leaves about 40% over the highest figure
+(ff).
+
+### 5.4 Core
+
+The core is signed off by `signoff run signoff/vco_core.toml`, which ends
+SIGNOFF PASS: no DRC error in KLayout or in Magic's full rules, an LVS match of
+the layout against cells/vco_core.spice and its three blocks, and the core's own
+row below. The planted layout fault, a replica device drawn in a peak follower's
+place, is caught by LVS. The core is 91,283 um2.
+
+| Row | Limit | Unit | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| core_span, capacitance span across TP and TN, code 0 | at least 146 | fF | 330.5 | 348.1 | 301.9 | met |
+
+Its layout, drawn by layout/vco_core.tcl, is shown below (`make layout-png`).
+
+![vco_core layout](doc/vco_core_layout.png)
+
+## 6. Use
 
 Two commands do all the set-up and checking on a fresh machine:
 
@@ -43,8 +245,19 @@ bench at ss, tt and ff, `make mc` the 30-sample mismatch run of the offset
 bench, `make f0` the vco bench with the Gm2 path held off, `make crossings` the
 block benches at the crossed corners, `make layout-png` the picture of the
 layout, and `make signoff` the whole sign-off of the core and the macro.
-`make model`, `make sweep-f` and `make datasheet` fail with a message, because
-those parts are not built yet.
+`make model` and `make sweep-f` fail with a message, because those parts are
+not built yet.
+
+`make datasheet` runs doc/datasheet.py, which writes doc/datasheet.md and the
+plots doc/envelope.png and doc/tuning.png from the last sign-off run in
+build/signoff/saccade_tank/spec, and the F sweep's table and doc/settling_f.png
+from doc/sweep_f.csv when that file exists. The make variable DATASHEET_RUNS names
+further `signoff sim` output folders, whose rows fill those that the sign-off run
+lacks. The committed datasheet was written with
+`make datasheet DATASHEET_RUNS=/tmp/ds_runs/standby`, because the last sign-off
+run in build/ predates the standby bench.
+
+## 7. Tools
 
 The project needs these tools, which the machine provides:
 
@@ -55,86 +268,17 @@ The project needs these tools, which the machine provides:
 | magic, netgen, klayout | the core's layout, extraction, LVS and DRC, run by the Makefile and signoff |
 | tclsh with tcltest | the measurement package in meas/, its tests and the netlist folding |
 | $PYTHON_EXE with the klayout module | the picture of the layout |
+| /usr/bin/python3 with python3-matplotlib | the datasheet and its plots, installed from Debian by `make datasheet` when missing |
 
 .ci/run installs Tcl (tclsh and tcltest) from Debian where it is missing, runs
 `make test`, draws and extracts the core (`make netlist`), runs
 `signoff run` on signoff/vco_core.toml and signoff/saccade_tank.toml, and prints
-signoff/pending and each bench's wall time.
+signoff/pending and each bench's wall time. It does not write the datasheet.
 
-## 2. Pins
+## 8. Benches
 
-The macro's pins are listed below. The coil, the loads and the source impedances
-belong to the benches.
-
-| Pin | Direction | Use |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| TP, TN | analog inout | coil ends and LO outputs, common mode at VDD |
-| VTUNE | analog in | 0.2 to 1.6 V, frequency falls as VTUNE rises |
-| B1, B0 | static in | bank code, 1 adds about 125 fF per LSB |
-| EN | static in | high runs the macro, low turns it off and presets VCTRL (the disabled current is not characterized yet) |
-| IBIAS | analog in | 20 uA sunk, from a source of at least 1 MOhm |
-| VREF | analog in | 0.60 V for the 0.6 V peak differential setpoint, through 1 kOhm |
-| VCTRL | analog out | tail gate, for a slaved Q-enhanced filter |
-
-While EN is low the tail is cut, NBIAS is held at VSS and VCTRL is preset from a
-tail replica to about 0.75 mA, well under the running tail current. When EN rises the tank
-starts from the preset, the Gm2 cell's current ramps in over about 20 to 50 ns
-and brings the amplitude near the setpoint under proportional control, and the
-integrator's output stage joins about 90 ns after EN to remove the static error.
-
-## 3. Results
-
-The figures below come from the sign-off run `signoff run signoff/saccade_tank.toml`
-on the sources as committed, at the ss, tt and ff corners of the specification.
-The drawn core (pair, tail, varactors, bank and detector) is simulated from its
-extracted layout, with Magic's capacitance and its fingers folded by
-`make netlist`. The integrator, the Gm2 cell and the bias block are schematics
-with junction areas and wire-load estimates, so signoff's own table labels the
-rows as schematic. The mismatch row is 30 fixed-seed samples at tt. No figure
-comes from the model, which does not exist yet. The table gives each row at each
-corner that it runs at.
-
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| oscillation_tt, freq_ghz | 2.400 to 2.4835 GHz | 2.4389 | | | met |
-| amplitude_tt, amp_dev_db | -1 to 1 dB | 0.237 | | | met |
-| amplitude, amp_dev_db | -1 to 1 dB | 0.237 | 0.238 | -0.001 | met |
-| amplitude_codes, tuning amp_dev_db | -1 to 1 dB | 0.271 to 0.295 | 0.330 to 0.381 | -0.014 to 0.021 | met |
-| amplitude_mismatch, sigma of amp_err_db | at most 0.333 dB | 0.096 | | | met |
-| amplitude_spread_db (goal) | at most 1.0 dB | 0.538 | | | met |
-| tuning, cover_mhz | at least 0 MHz | 28.2 | 54.0 | 36.6 | met |
-| settling, settle_ns | at most 250 ns | 39.2 | 58.6 | 39.6 | met, and the 100 ns stretch row |
-| overshoot, overshoot_pct | at most 20% | 0.007 | 0.003 | 0.014 | met |
-| startup, startup_ns | at most 400 ns | 117.3 | 129.1 | 119.0 | met |
-| integrator_stability, pm_deg | at least 45 deg | 56.6 | 68.5 | 49.5 | met |
-| hd3, hd3_dbc | at most -30 dBc | -39.5 | -40.2 | -41.6 | met |
-| supply_current, idd_ma | at most 7 mA | 3.83 | | | met |
-| pushing, mhz_per_v (stretch) | at most 30 MHz/V | 27.6 | | | met |
-| model_agreement | at most 20% | | | | not built |
-| varactor_stress, vg_peak_v (project row) | at most 1.95 V | 1.916 | 1.923 | 1.906 | met |
-| gm2_balance, i_balance_ma (project row) | at most 1.75 mA | 1.19 | 0.82 | 1.41 | met |
-
-The goal amplitude_spread_db is the larger excursion of the amplitude rows from
-amplitude_tt (0.237 dB) over corners and codes, plus three sigma of the mismatch
-row. The highest amplitude is 0.381 dB (ss) and the lowest -0.014 dB (ff), so
-the larger excursion is 0.251 dB below, and with 0.287 dB of mismatch the spread
-is 0.538 dB.
-
-The core is signed off by `signoff run signoff/vco_core.toml`, which ends
-SIGNOFF PASS: no DRC error in KLayout or in Magic's full rules, an LVS match of
-the layout against cells/vco_core.spice and its three blocks, and the core's own
-row core_span (capacitance span across TP and TN, code 0, at least 146 fF) met
-with 330.5, 348.1 and 301.9 fF at tt, ss and ff. The planted layout fault, a replica device drawn in a peak
-follower's place, is caught by LVS. The core is 91,283 um2. Its layout, drawn by
-layout/vco_core.tcl, is shown below (`make layout-png`).
-
-![vco_core layout](doc/vco_core_layout.png)
-
-## 4. Benches
-
-The macro's benches are listed below. Each runs on the extracted core with the
-other blocks as schematics with their wire-load estimates.
+The macro's benches are listed below. Each bench that holds the core runs it
+extracted, with the other blocks as schematics with their wire-load estimates.
 
 | Bench | Deck | What it runs |
 |---|---|---|
@@ -144,12 +288,14 @@ other blocks as schematics with their wire-load estimates.
 | ota | benches/ota.sp | the OTA closed through the error network's source resistance, loaded as in the macro |
 | pushing | benches/pushing.sp | whole macro at tt, VDD stepped by 50 mV with a 1 ns edge |
 | gm2_dc | benches/gm2_dc.sp | Gm2 cell with the bias block, output current into SRC against the error |
+| standby | benches/standby.sp | whole macro with EN held low through its 1 kOhm for 300 ns, mean currents over the last 100 ns |
 | core_cv | benches/core_cv.sp | the extracted core alone, capacitance across TP and TN at 2.44 GHz, code 0, VTUNE 0.2 and 1.6 V (signoff/vco_core.toml) |
 
-The vco, tuning and pushing benches and the F = 0 sweep take the coil, the loads,
-the pins' source impedances and the start-up kick from benches/hookup.spice. The
-figures are computed by the Tcl package in meas/ from the raw files, as defined in
-saccade-tank measurements, sections 2 and 3. The block benches
+The vco, tuning, pushing and standby benches and the F = 0 sweep take the coil,
+the loads, the pins' source impedances and the start-up kick from
+benches/hookup.spice. The standby bench alters the hookup's enable source to stay
+at 0 V. The figures are computed by the Tcl package in meas/ from the raw files,
+as defined in saccade-tank measurements, sections 2 and 3. The block benches
 benches/tank_caps_cv.sp and benches/integrator_step.sp are run by hand while a
 block is designed (`make blocks`).
 
@@ -158,7 +304,7 @@ does, with the core's instance path and the block's net joined by an underscore
 (v(xdut.xcore.xcaps_gp) for the varactor gate), so they do not run on the
 schematic core.
 
-## 5. Run notes
+## 9. Run notes
 
 A run of .ci/run on a clean clone with an empty HOME took 707 s of wall time on
 8 cores and ended SIGNOFF PASS for vco_core and SIGNOFF OPEN for saccade_tank,
@@ -176,6 +322,10 @@ at tighter limits.
 | ota | 3 | 2 | 5 |
 | pushing | 1 | 128 | 128 |
 | gm2_dc | 3 | 1 | 2 |
+
+The standby bench was added after that run. Its three corners ran in 13 s of wall
+time on two cores with `signoff sim -j 2 signoff/saccade_tank.toml standby --out
+/tmp/ds_runs/standby`, against a limit of 5 minutes.
 
 The extracted core folded by `make netlist` has 22 transistors against 1,052 in
 Magic's own netlist, with the same 363 capacitors, and the vco bench runs in a
@@ -207,19 +357,15 @@ sit at 21 to 33 mV. When bit 0 turns off at a code change, its gate edge kicks
 the nodes to -0.39 V at ss and -0.49 V at ff before the divider pulls them up to
 half of VDD, which is listed in signoff/pending.
 
+The standby run puts the IBIAS pin at 0.80 V at tt and 0.75 V at ff, but at
+4.06 V at ss, where it takes 17.6 uA including the 1 MOhm in parallel with the
+source. The operating point of the sign-off run's vco bench at ss, with EN low,
+shows the same 4.06 V, with the replica node and VCTRL at 0.805 V under a steering
+switch whose gate is at 1.62 V. A copy of the standby run's deck at ss with EN
+held high instead, run by hand, put the pin at 3.82 V and NBIAS at 0.80 V, with
+17.8 uA into the pin, so the master's steering switch has the same limit while the
+macro runs.
+
 The crossing runs of each block's shortest bench (make crossings) are recorded
 in saccade-tank crossing runs. The Gm2 cell misses the project's gm2_balance row
 at ff, 1.62 V and 85 C, which is listed in signoff/pending.
-
-The technique was compared on the extracted core with `make f0`, which puts both
-Gm2 inputs on ERRN (F = 0 at the same standing current). With F = 0 the loop
-settles in 20.5, 44.1 and 34.7 ns at tt, ss and ff with 1.27, 0.10 and 2.89%
-overshoot, against 39.2, 58.6 and 39.6 ns with at most 0.014% at the nominal F.
-The Gm2 path therefore damps the step but still slows settling, and the balance
-of integrator against Gm2 is listed in signoff/pending.
-
-The coil model in benches/coil.spice is two uncoupled 1 nH halves with 307 ohm
-across TP and TN. Its common-mode inductance (0.5 nH) is larger than a coupled
-centre-tapped coil's, the worst case for the second-harmonic common mode that the
-detector reads. The tank's common-mode shunt capacitors keep that common mode
-small with this coil.
