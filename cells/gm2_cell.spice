@@ -1,7 +1,7 @@
 *-------------------------------------------------------------------------------
 * gm2_cell.spice: degenerated proportional path into the tail
 *-------------------------------------------------------------------------------
-.subckt gm2_cell ERRP ERRN SRC NBIAS VDD VSS
+.subckt gm2_cell ERRP ERRN SRC NBIAS VDD VSS ratio=27.5
 
 * bias
 XMB0 PB   NBIAS VSS  VSS sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16 as=1.16 pd=8.58   ps=8.58    $ 20 uA from NBIAS
@@ -29,8 +29,10 @@ XMA  D2   D2    VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=16   l=0.5  ad=4.64 as=4.
 XMB  D1   D2    VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=16   l=0.5  ad=4.64 as=4.64 pd=32.58  ps=32.58   $ removes i2 from D1
 XMD  D1   PB    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=1    ad=2.32 as=2.32 pd=16.58  ps=16.58   $ 20 uA keeps the mirror live at balance
 
-* mirror into the tail, gain 27.5
-XMI  D1   D1    VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=16   l=0.5  ad=4.64 as=4.64 pd=32.58  ps=32.58   $ mirror input
-XMO  SRC  D1    VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=440  l=0.5  ad=127.6 as=127.6 pd=880.58 ps=880.58 $ N = 27.5 for F of 1 at tt
+* mirror into the tail
+* The mirror is short, so its gate capacitance is small and the proportional
+* path responds ahead of the integrator. Its gain, ratio, sets F.
+XMI  D1   D1    VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=8    l=0.25 ad=2.32 as=2.32 pd=16.58  ps=16.58   $ mirror input
+XMO  SRC  D1    VSS  VSS sky130_fd_pr__nfet_01v8_lvt w={8*ratio} l=0.25 ad={2.32*ratio} as={2.32*ratio} pd={16*ratio+0.58} ps={16*ratio+0.58} $ N = 27.5 for F near 1
 
 .ends gm2_cell

@@ -13,21 +13,21 @@ XRL   PB    PL    VSS       sky130_fd_pr__res_high_po   w=0.35 l=50             
 * -----------------------------------------------------------------------------
 * Input stage
 * -----------------------------------------------------------------------------
-XMT   S     PB    VDD  VDD  sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 32 uA tail
+XMT   S     PB    VDD  VDD  sky130_fd_pr__pfet_01v8     w=32   l=0.5  ad=9.28  as=9.28  pd=64.58  ps=64.58  $ 64 uA tail, Gm1 for twice the old rate
 XM1   D     ERRP  S    VDD  sky130_fd_pr__pfet_01v8_lvt w=224  l=1.4  ad=64.96 as=64.96 pd=448.58 ps=448.58 $ 314 um2, offset against margin
 XM2   X     ERRN  S    VDD  sky130_fd_pr__pfet_01v8_lvt w=224  l=1.4  ad=64.96 as=64.96 pd=448.58 ps=448.58 $ matches XM1
-XMC3  D     D     F3   VSS  sky130_fd_pr__nfet_01v8_lvt w=16   l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58  $ self-biased cascode, 32 um2
-XMC4  X     D     F    VSS  sky130_fd_pr__nfet_01v8_lvt w=16   l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58  $ current buffer for C_int
-XM3   F3    D     VSS  VSS  sky130_fd_pr__nfet_01v8     w=15   l=4    ad=4.35  as=4.35  pd=30.58  ps=30.58  $ low gm/Id for offset
-XM4   F     D     VSS  VSS  sky130_fd_pr__nfet_01v8     w=15   l=4    ad=4.35  as=4.35  pd=30.58  ps=30.58  $ low gm/Id for offset
+XMC3  D     D     F3   VSS  sky130_fd_pr__nfet_01v8_lvt w=32   l=1    ad=9.28  as=9.28  pd=64.58  ps=64.58  $ self-biased cascode, 32 um2
+XMC4  X     D     F    VSS  sky130_fd_pr__nfet_01v8_lvt w=32   l=1    ad=9.28  as=9.28  pd=64.58  ps=64.58  $ current buffer, gm pushes the complex poles out
+XM3   F3    D     VSS  VSS  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.58  ps=16.58  $ low gm/Id, mirror pole above 100 MHz
+XM4   F     D     VSS  VSS  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.58  ps=16.58  $ matches XM3
 
 * -----------------------------------------------------------------------------
 * Output stage and integrating capacitor
 * -----------------------------------------------------------------------------
-XM6   VCTRL X     S6   VSS  sky130_fd_pr__nfet_01v8     w=20   l=1    ad=5.8   as=5.8   pd=40.58  ps=40.58  $ gate level matches D
-XS6   S6    END   VSS  VSS  sky130_fd_pr__nfet_01v8     w=10   l=0.15 ad=2.9   as=2.9   pd=20.58  ps=20.58  $ under 10 mV drop
-XML   VCTRL PL    SL   VDD  sky130_fd_pr__pfet_01v8     w=40   l=0.5  ad=11.6  as=11.6  pd=80.58  ps=80.58  $ 68 uA load
-XSL   SL    ENDB  VDD  VDD  sky130_fd_pr__pfet_01v8     w=20   l=0.15 ad=5.8   as=5.8   pd=40.58  ps=40.58  $ 15 mV drop
+XM6   VCTRL X     S6   VSS  sky130_fd_pr__nfet_01v8     w=40   l=1    ad=11.6  as=11.6  pd=80.58  ps=80.58  $ gate level matches D
+XS6   S6    END   VSS  VSS  sky130_fd_pr__nfet_01v8     w=20   l=0.15 ad=5.8   as=5.8   pd=40.58  ps=40.58  $ under 10 mV drop
+XML   VCTRL PL    SL   VDD  sky130_fd_pr__pfet_01v8     w=80   l=0.5  ad=23.2  as=23.2  pd=160.58 ps=160.58 $ 136 uA load
+XSL   SL    ENDB  VDD  VDD  sky130_fd_pr__pfet_01v8     w=40   l=0.15 ad=11.6  as=11.6  pd=80.58  ps=80.58  $ 15 mV drop
 XCI   FZ    VCTRL           sky130_fd_pr__cap_mim_m3_1  w=25   l=25                                        $ C_int 1.27 pF
 XRZ   F     FZ    VSS       sky130_fd_pr__res_high_po   w=0.35 l=1                                         $ 2 kohm lead zero
 
@@ -62,9 +62,9 @@ XRK   ENDB  ENK   VSS       sky130_fd_pr__res_high_po   w=0.35 l=101            
 XCK   VSS   ENK   VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=4    ad=1.16  as=1.16  pd=8.58   ps=8.58   $ release a few ns after END
 
 * output stage replica
-XM6R  XB    XB    S6R  VSS  sky130_fd_pr__nfet_01v8     w=20   l=1    ad=5.8   as=5.8   pd=40.58  ps=40.58  $ matches XM6
-XS6R  S6R   ENK   VSS  VSS  sky130_fd_pr__nfet_01v8     w=10   l=0.15 ad=2.9   as=2.9   pd=20.58  ps=20.58  $ matches XS6, off once released
-XMLR  XB    PL    SLR  VDD  sky130_fd_pr__pfet_01v8     w=40   l=0.5  ad=11.6  as=11.6  pd=80.58  ps=80.58  $ matches XML
-XSLR  SLR   VSS   VDD  VDD  sky130_fd_pr__pfet_01v8     w=20   l=0.15 ad=5.8   as=5.8   pd=40.58  ps=40.58  $ matches XSL's drop
+XM6R  XB    XB    S6R  VSS  sky130_fd_pr__nfet_01v8     w=40   l=1    ad=11.6  as=11.6  pd=80.58  ps=80.58  $ matches XM6
+XS6R  S6R   ENK   VSS  VSS  sky130_fd_pr__nfet_01v8     w=20   l=0.15 ad=5.8   as=5.8   pd=40.58  ps=40.58  $ matches XS6, off once released
+XMLR  XB    PL    SLR  VDD  sky130_fd_pr__pfet_01v8     w=80   l=0.5  ad=23.2  as=23.2  pd=160.58 ps=160.58 $ matches XML
+XSLR  SLR   VSS   VDD  VDD  sky130_fd_pr__pfet_01v8     w=40   l=0.15 ad=11.6  as=11.6  pd=80.58  ps=80.58  $ matches XSL's drop
 
 .ends integrator
