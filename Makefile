@@ -26,14 +26,11 @@ corner-%: netlist
 mc: netlist
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 --out build/mc
 
-# vco bench with both Gm2 inputs on ERRN, so F = 0 at the same standing current
+# vco bench on the F = 0 top cell, both Gm2 inputs on ERRN, at ss, tt and ff
 f0: netlist
-	@mkdir -p build/sweeps
-	sed -e 's/^XGM2  ERRP  ERRN/XGM2  ERRN  ERRN/' \
-	    -e 's/^\.subckt saccade_tank /.subckt saccade_tank_f0 /' \
-	    -e 's/^\.ends saccade_tank$$/.ends saccade_tank_f0/' \
-	    cells/saccade_tank.spice > build/sweeps/saccade_tank_f0.spice
-	$(SIGNOFF) sim sweeps/sweeps.toml vco_f0 --corner tt --out build/f0
+	@mkdir -p build
+	$(SIGNOFF) sim sweeps/sweeps.toml vco_f0 --out build/f0 > build/f0.txt || { cat build/f0.txt; exit 1; }
+	@cat build/f0.txt
 
 # block benches at the crossed corners, once before the corners count as closed
 crossings: netlist

@@ -1,12 +1,12 @@
 *-------------------------------------------------------------------------------
 * saccade_tank.spice: VCO macro top level with wire-load estimates
 *-------------------------------------------------------------------------------
-.subckt saccade_tank TP TN VTUNE B0 B1 EN IBIAS VREF VCTRL VDD VSS
+.subckt saccade_tank TP TN VTUNE B0 B1 EN IBIAS VREF VCTRL VDD VSS ratio=27.5
 
 * blocks
 XCORE TP    TN    VTUNE B0    B1    VCTRL SRC   EN    VREF  ERRP  ERRN  NBIAS VDD VSS  vco_core
 XINT  ERRP  ERRN  VCTRL NBIAS VDD   VSS  integrator
-XGM2  ERRP  ERRN  SRC   NBIAS VDD   VSS  gm2_cell
+XGM2  ERRP  ERRN  SRC   NBIAS VDD   VSS  gm2_cell ratio={ratio}
 XBIAS IBIAS EN    NBIAS VCTRL VDD   VSS  bias
 
 * wire loads

@@ -2,9 +2,7 @@ saccade-tank vco bench with the Gm2 path held off (F = 0)
 *-------------------------------------------------------------------------------
 * vco_f0.sp: vco bench with F = 0, for comparison
 *-------------------------------------------------------------------------------
-* The Gm2 cell keeps its standing current but both of its inputs sit on ERRN,
-* so it adds no proportional action. Everything else is the vco bench.
-.include $ROOT/build/sweeps/saccade_tank_f0.spice
+.include $ROOT/cells/saccade_tank_f0.spice
 
 * supply
 VDD   vdd   0     {vdd}
@@ -22,8 +20,8 @@ VVT   vtune 0     0.9
 .tran 5p 700n 0 5p
 .control
 set num_threads=1
-save v(tp) v(tn) v(en) i(vdd)
+save v(tp) v(tn) v(en) i(vdd) @m.xdut.xgm2.xmo.msky130_fd_pr__nfet_01v8_lvt[id]
 run
-write vco.raw v(tp) v(tn) v(en) i(vdd)
+write vco.raw v(tp) v(tn) v(en) i(vdd) @m.xdut.xgm2.xmo.msky130_fd_pr__nfet_01v8_lvt[id]
 .endc
 .end
