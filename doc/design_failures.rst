@@ -185,3 +185,34 @@ drop to -0.39 V at ss and -0.49 V at ff (tuning bench, extracted core, bit 0 at
 static, so the kick comes only with a code change. It is open and listed in
 signoff/pending. A slower gate edge or a lower divider resistance would shrink
 it, at the cost of area or of tank Q.
+
+17. Proportional path slowing the loop instead of damping it
+============================================================
+
+With the nominal F the loop settled in 39.2, 58.6 and 39.6 ns at tt, ss and ff,
+and with F = 0 in 20.5, 44.1 and 34.7 ns (vco bench and the F = 0 top cell,
+extracted core). The integrator was slow enough that the integrating loop alone
+did not ring, so the Gm2 path could only add a partial jump and stretch the
+integral tail by (1 + F). Its output mirror (16/0.5 into 440/0.5 at 20 uA) also
+put a pole near 4 ns into the proportional path, close to the loop's crossover.
+An envelope model with the detector's fast attack and slow release, the error
+network's RC, the mirror pole and the tank's pole showed that F of 1 hardly
+damps with the mirror at 4 ns and damps well with it near 1 ns.
+
+The integrator OTA now runs its input pair at 64 uA and its output stage at
+136 uA, with wider, shorter cascodes and a shorter NMOS mirror so that its
+phase margin holds, which makes the integrator about 1.7 times faster at the
+same 1.27 pF. The Gm2 mirror is 8/0.25 into 220/0.25, the same ratio at a
+quarter of the gate capacitance. F = 0 now overshoots by 12 to 14% and rings
+on the detector's slow release, and the nominal F settles faster with less
+overshoot at every corner (README, section 6).
+
+18. Bias master starved at ss
+=============================
+
+IBIAS reached the master mirror through an NMOS switch whose gate sat at EN,
+that is at VDD. At ss, 1.62 V and -40 C, NBIAS sits near 0.8 V, so the switch
+had too little gate drive to pass 20 uA, and the bench's current source drove
+the IBIAS pin up to about 4 V (standby bench, EN low, 4.06 V; vco bench, EN
+high, 3.82 V with the master at about 17.8 uA). The steering switches of the
+master and of the preset replica are now LVT devices.
