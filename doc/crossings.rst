@@ -76,50 +76,50 @@ output current and the slope N Gm2.
      - 1863.3
      - 2178.4
      - 315.1
-     - 0.309
-     - 54.7
-     - 1.973
-     - 12.9
+     - 0.064
+     - 53.5
+     - 1.591
+     - 9.9
    * - ss_high_cold
      - 1834.6
      - 2181.3
      - 346.7
-     - -0.080
-     - 60.4
-     - 1.058
-     - 39.9
+     - -0.137
+     - 57.5
+     - 0.826
+     - 36.8
    * - ss_hot
      - 1841.2
      - 2180.1
      - 339.0
-     - 0.316
-     - 52.9
-     - 1.255
-     - 26.5
+     - 0.242
+     - 52.6
+     - 1.010
+     - 23.6
    * - ff_cold
      - 1849.0
      - 2179.7
      - 330.7
-     - 0.040
-     - 60.8
-     - 1.149
-     - 37.8
+     - -0.009
+     - 57.8
+     - 1.061
+     - 39.9
    * - ss_rc_low
      - 1706.9
      - 2029.3
      - 322.4
-     - -0.089
-     - 59.0
-     - 0.826
-     - 31.4
+     - 0.122
+     - 51.3
+     - 0.792
+     - 34.1
    * - ff_rc_high
      - 1996.0
      - 2334.5
      - 338.4
-     - 0.158
-     - 58.6
-     - 1.389
-     - 27.1
+     - 0.117
+     - 58.3
+     - 1.255
+     - 26.6
 
 3. Findings
 ===========
@@ -129,9 +129,13 @@ about 139 fF (tank_caps_cv bench at tt), some code spans the band's 2033 to
 2179 fF (the tank's 2053 to 2199 fF less about 20 fF of macro loads) at every
 crossing, with at least 31 fF (about 17 MHz) to spare, in this small-signal
 estimate. The tightest case is ff_low_hot on code 1. The detector's null amplitude stays
-within -0.09 to +0.32 dB and the OTA's margin within 52.9 to 60.8 degrees.
+within -0.14 to +0.24 dB and the OTA's margin within 51.3 to 58.3 degrees.
 
-The Gm2 cell misses the project's own gm2_balance row at ff_low_hot: its balanced
-output is 1.97 mA against 1.75 mA, and its slope falls to 12.9 mS, so F falls to
-about 0.4. Its cause has not been traced yet. The case is listed in
-signoff/pending with its figure and is left to the rebalancing of the Gm2 path.
+The Gm2 cell's balanced output stays within 0.79 to 1.59 mA, under the 1.75 mA
+of the project's row gm2_balance. It was 1.97 mA at ff_low_hot with the
+former mirror. Its slope still falls to 9.9 mS at ff_low_hot, so F falls to
+about a third of its value at tt there. The cause has not been traced.
+
+The core bench was not rerun after the loop was rebalanced, because the core is
+unchanged. The offset, ota and gm2_dc benches were rerun on the rebalanced
+integrator, Gm2 cell and bias block.
