@@ -100,13 +100,23 @@ datasheet:
 	/usr/bin/python3 doc/datasheet.py $(addprefix --run ,$(DATASHEET_RUNS))
 
 # ------------------------------------------------------------------------------
-# Parts not built yet
+# Envelope model
 # ------------------------------------------------------------------------------
-# Each target fails until its part exists, and signoff/pending lists it.
 
-model sweep-f:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# Compiled model and a smoke run at its default parameters. The defaults set
+# the reference's gain into the error equal to the amplitude's, so the
+# amplitude must follow the 60 mV reference step.
+model: build/model/loss_loop.osdi
+	ngspice -b model/step.sp > build/model/step.log 2>&1 || { tail -20 build/model/step.log; exit 1; }
+	@if grep -Eq '^[[:space:]]*(Error|ERROR)' build/model/step.log; then \
+	    grep -E '^[[:space:]]*(Error|ERROR)' build/model/step.log; exit 1; fi
+	@awk '$$1 == "step_v" && $$2 == "=" { found = 1; if ($$3 + 0 < 0.055 || $$3 + 0 > 0.065) bad = 1; print } \
+	    END { if (!found) print "make model: no step_v in build/model/step.log"; exit !found || bad }' \
+	    build/model/step.log
+
+build/model/loss_loop.osdi: model/loss_loop.va
+	@mkdir -p build/model
+	openvaf model/loss_loop.va -o $@
 
 clean:
 	rm -rf build
