@@ -768,6 +768,7 @@ proc model::main {} {
         tank_k_v_per_ma          [expr {[dict get $fit tank_k] * 1e-3}] \
         tank_knee_ma             [expr {[dict get $fit tank_knee] * 1e3}] \
         tail_gm_ms               [expr {[dict get $fit tail_gm] * 1e3}] \
+        amp_per_vctrl            [expr {[dict get $fit tank_k] * [dict get $fit tail_gm]}] \
         tail_curve_ms_per_v      [expr {[dict get $fit tail_curve] * 1e3}] \
         tail_vctrl_v             [dict get $fit tail_vctrl] \
         tail_i_ma                [expr {[dict get $fit tail_i] * 1e3}] \
@@ -785,6 +786,7 @@ proc model::main {} {
         int_prop                 [dict get $fit int_prop] \
         int_tau_ns               [expr {[dict get $fit int_tau] * 1e9}] \
         int_damping              [dict get $fit int_damping] \
+        int_offset_mv            [expr {[dict get $fit int_offset] * 1e3}] \
         int_low_v                [dict get $fit int_low] \
         int_high_v               [dict get $fit int_high] \
         gm2_balance_ma           [expr {[dict get $fit gm2_balance] * 1e3}] \
