@@ -151,10 +151,10 @@ proc meas::solve {matrix right} {
             lset matrix $column $swap
         }
         set head [lindex $matrix $column]
-        set lead [lindex $head $column]
+        set diagonal [lindex $head $column]
         for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
             set current [lindex $matrix $row]
-            set factor [expr {[lindex $current $column] / $lead}]
+            set factor [expr {[lindex $current $column] / $diagonal}]
             lset matrix $row [lmap a $current b $head {expr {$a - $factor * $b}}]
         }
     }

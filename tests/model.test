@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# model.test: tests of the block fits and the model bench's helpers
+# model.test: tests of the block fits and the model bench's procedures
 # ------------------------------------------------------------------------------
 
 package require tcltest 2
@@ -35,7 +35,7 @@ customMatch all_within {apply {{expected actual} {
 }}}
 
 # ------------------------------------------------------------------------------
-# Helpers
+# Test signals
 # ------------------------------------------------------------------------------
 
 set step 0.05
@@ -136,13 +136,13 @@ test fit-2.3 {lag fit on unequal lengths is an error} -body {
     meas::fit_lag [lrepeat 20 0.0] [lrepeat 21 0.0] $step
 } -returnCodes error -match glob -result {*equal*}
 
-test fit-2.4 {integrator fit recovers rate, lead, pole pair and offset} -body {
+test fit-2.4 {integrator fit recovers rate, proportional term, pole pair and offset} -body {
     set times [grid 1200]
     set input [step_input $times 3.0 0.0 -0.005]
     set negative [lmap value $input {expr {-$value}}]
     set ramp [meas::pole_pair [meas::running_integral $negative $step] $step 1.5 0.25]
-    set lead [meas::pole_pair $negative $step 1.5 0.25]
-    set output [lmap r $ramp l $lead {expr {0.9 + 0.4 * $r + 1.8 * $l}}]
+    set direct [meas::pole_pair $negative $step 1.5 0.25]
+    set output [lmap r $ramp d $direct {expr {0.9 + 0.4 * $r + 1.8 * $d}}]
     set result [meas::fit_integrator $input $output $step]
     lmap key {rate proportional tau damping offset} {dict get $result $key}
 } -match all_within -result {{0.4 0.004} {1.8 0.02} {1.5 0.02} {0.25 0.005} {0.9 1e-4}}
@@ -181,7 +181,7 @@ test fit-2.7 {mode fit on an input of another length is an error} -body {
 } -returnCodes error -match glob -result {*as long as*}
 
 # ------------------------------------------------------------------------------
-# Bench helpers
+# Bench procedures
 # ------------------------------------------------------------------------------
 
 test bench-1.1 {crossing of a line in both directions} -body {
