@@ -32,6 +32,24 @@ f0: netlist
 	$(SIGNOFF) sim sweeps/sweeps.toml vco_f0 --out build/f0 > build/f0.txt || { cat build/f0.txt; exit 1; }
 	@cat build/f0.txt
 
+# settling, overshoot and Gm2 current over F, on transistors and on the model
+F_RATIOS := 6.875,13.75,20.625,27.5,34.375,41.25
+F_SCALES := 0 0.125 0.25 0.5 0.75 1 1.25 1.5 2
+SWEEP_F  := build/sweep_f
+
+sweep-f: netlist model
+	@/usr/bin/python3 -c 'import matplotlib' 2>/dev/null || \
+	    { apt-get update -q && apt-get install -y -q python3-matplotlib; }
+	@rm -rf $(SWEEP_F) && mkdir -p $(SWEEP_F)
+	$(SIGNOFF) sim sweeps/sweeps.toml vco_f --at ratio=$(F_RATIOS) --out $(SWEEP_F)/transistors \
+	    > $(SWEEP_F)/vco_f.txt || { cat $(SWEEP_F)/vco_f.txt; exit 1; }
+	$(SIGNOFF) sim sweeps/sweeps.toml vco_f0 --out $(SWEEP_F)/f0 \
+	    > $(SWEEP_F)/f0.txt || { cat $(SWEEP_F)/f0.txt; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) model --out $(SWEEP_F)/model \
+	    > $(SWEEP_F)/model.txt || { cat $(SWEEP_F)/model.txt; exit 1; }
+	tclsh sweeps/model_f.tcl $(SWEEP_F)/model/spec/model $(F_SCALES) > $(SWEEP_F)/model_f.txt
+	/usr/bin/python3 sweeps/collect_f.py $(SWEEP_F)
+
 # block benches at the crossed corners, once before the corners count as closed
 crossings: netlist
 	@mkdir -p build/crossings

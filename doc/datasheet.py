@@ -807,7 +807,7 @@ def plots_section(folder, sweep, sweep_path):
             paragraph("The settling time below is plotted against F from the F sweep in "
                       f"{relative(sweep_path)}, with transistors and model on the same axes. "
                       "Each point's run is named in section 5."),
-            "![Settling time against F](settling_f.png)",
+            "![Settling time against F](sweep_f.png)",
         ]
     return "\n\n".join(blocks)
 
@@ -828,7 +828,7 @@ def write_datasheet(arguments, command):
     # plots
     plot_envelope(folder, os.path.join(out, "envelope.png"))
     plot_tuning(folder, corners, os.path.join(out, "tuning.png"))
-    sweep_png = os.path.join(out, "settling_f.png")
+    sweep_png = os.path.join(out, "sweep_f.png")
     if sweep is not None:
         plot_sweep(sweep, sweep_png)
     elif os.path.exists(sweep_png):
