@@ -29,9 +29,6 @@ WIDTH     = 84
 
 SWEEP_COLUMNS = ["corner", "source", "ratio", "f_weight", "settle_ns",
                  "overshoot_pct", "igm2_ma", "run"]
-MIRROR_GAIN   = 27.5
-ATTENUATION   = 0.45
-COIL_OHM      = 307.0
 HYSTERESIS    = 1e-3
 SMOOTHING     = 16
 
@@ -637,39 +634,33 @@ def electrical_section(specs, sources):
 
 
 def loop_section(folder, sweep, sweep_path):
-    # factors read from the sign-off run
-    n_gm2 = {corner: figure(folder, "gm2_dc", corner, "n_gm2_ms") for corner in CORNERS}
-    detector = [figure(folder, "offset", run, "k_det") for run in bench_runs(folder, "offset")]
-    detector_mean = sum(detector) / len(detector)
-    bound = 2.0 / math.pi * COIL_OHM
-    per_corner = " / ".join(CORNERS)
+    # factors fitted by the model bench of the sign-off run
+    def fitted(name, scale=1.0, decimals=3):
+        return " / ".join(f"{figure(folder, 'model', corner, name, 'command.log') * scale:.{decimals}f}"
+                          for corner in CORNERS)
 
+    per_corner = " / ".join(CORNERS)
     factors = [
-        ["K", "amplitude per tail current, (2/pi) R", "fitted", "mV/mA",
-         f"model bench, at most {bound:.0f} with the coil's {COIL_OHM:.0f} ohm alone"],
-        ["k", "detector gain dVENV/dA", f"{detector_mean:.3f}", "V/V",
-         f"offset bench, mean of {len(detector)} runs at tt"],
-        ["a", "attenuation of the error network", f"{ATTENUATION:g}", "V/V",
-         "drawn resistor ratio"],
-        ["N", "gain of the mirror into SRC", f"{MIRROR_GAIN:g}", "A/A", "drawn device ratio"],
-        ["Gm2", "transconductance of the Gm2 pair",
-         " / ".join(f"{n_gm2[corner] / MIRROR_GAIN:.2f}" for corner in CORNERS), "mS",
-         f"gm2_dc bench, N Gm2 over N, {per_corner}"],
-        ["F", "loop gain of the Gm2 path alone", "fitted", "", "model bench, K k a N Gm2"],
+        ["K", "tank amplitude per tail current", fitted("tank_k_v_per_ma", 1e3, 1), "mV/mA",
+         "tail fit, oscillating core"],
+        ["k", "detector gain dVENV/dA", fitted("det_k"), "V/V", "oscillating core"],
+        ["a", "error network gain into ERRP-ERRN", fitted("err_gain"), "V/V",
+         "oscillating core"],
+        ["N Gm2", "slope of the Gm2 output at balance", fitted("gm2_gain_ms", 1.0, 1), "mS",
+         "Gm2 fit"],
+        ["F", "loop gain of the Gm2 path alone", fitted("f_weight"), "", "K k a N Gm2"],
+        ["w_I", "integrating loop's gain", fitted("w_i_per_us", 1.0, 0), "1/us",
+         "K k a gm_t Gm1/C_int"],
     ]
     blocks = [
         paragraph("The integrator removes the static error, and the Gm2 path adds a "
-                  "proportional term whose weight F is the loop gain of that path on its own. "
-                  "R is the tank's loaded differential resistance."),
+                  "proportional term whose weight F is the loop gain of that path on its own."),
         "    F = K k a N Gm2",
-        paragraph("The factors are listed in the following table. Values marked fitted will "
-                  "be fitted by the model bench. k and Gm2 come from the sign-off run in "
-                  f"{relative(folder)}, the offset bench with "
-                  f"{netlist_label(folder, 'offset')} and the gm2_dc bench with "
-                  f"{netlist_label(folder, 'gm2_dc')}. N Gm2 is "
-                  + " / ".join(f"{n_gm2[corner]:.1f}" for corner in CORNERS)
-                  + f" mS at {per_corner}."),
-        table(["Factor", "Meaning", "Value", "Unit", "Source"], factors),
+        paragraph(f"The factors are listed in the following table at {per_corner}. They are "
+                  "fitted by the model bench of the sign-off run in "
+                  f"{relative(folder)} from block benches of the extracted core and the "
+                  "schematic integrator, Gm2 cell and bias block at the same corner."),
+        table(["Factor", "Meaning", f"Value ({per_corner})", "Unit", "Source"], factors),
     ]
     if sweep is None:
         blocks.append(paragraph(f"The F sweep has no results file ({SWEEP} is absent), so "

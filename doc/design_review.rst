@@ -371,7 +371,8 @@ listed in the following table with what was done.
        little.
      - Argument of the change
      - Measured: the model bench fits the error path at tt with two time
-       constants, 7.5 and 12.8 ns, so the network is the slower lag. The mirror
+       constants, 6.6 and 13.3 ns, and the Gm2 mirror's pole at 0.81 ns, so the
+       network is the slower lag. The mirror
        change still moved the nominal F from no damping to a clear gain (F = 0
        and nominal F, table above, and doc/design_failures.rst, item 17). The
        network is in the drawn core and is unchanged.
@@ -426,7 +427,9 @@ listed in the following table with what was done.
      - Binding row
      - The model bench fits two error-path constants, the detector, the
        integrator with its own output pole, the tail and the Gm2 path at the
-       same corner.
+       same corner. Its settling is within 5.5% of the transistors' at tt, and
+       settles early by 20% at ss and 31% at ff, where only tt is judged
+       (saccade-tank envelope model, section 5).
      - model_agreement at tt (in CI).
    * - R13
      - The OTA's shorter NMOS mirror raises its offset.

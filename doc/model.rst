@@ -256,12 +256,13 @@ its name (tank_tau_ns, tail_gm_ms, int_rate_per_us and so on).
 5. Agreement
 ============
 
-The figures below come from `signoff sim signoff/saccade_tank.toml model` at
-each corner. The transistor figures are the vco bench's, run on the extracted
-core folded by `make netlist` with the integrator, Gm2 cell and bias block as
-schematics, and the model figures come from the model fitted in the same run.
-The specification's row model_agreement holds settle_err_pct at tt to 20% at
-most.
+The figures below come from the model bench of `make sweep-f` at 72df578
+(`signoff sim signoff/saccade_tank.toml model`, all three corners), whose
+netlists are those of the sign-off run. The transistor figures are the vco
+bench's, run on the extracted core folded by `make netlist` with the
+integrator, Gm2 cell and bias block as schematics, and the model figures come
+from the model fitted in the same run. The specification's row model_agreement
+holds settle_err_pct at tt to 20% at most.
 
 .. list-table::
    :header-rows: 1
@@ -273,32 +274,33 @@ most.
      - settle_err_pct
      - f_weight
      - w_i_per_us
-     - step_v, model / transistors
+     - Overshoot (%), transistors / model
    * - tt
-     - 39.17
-     - 38.46
-     - 1.82
-     - 1.07
-     - 120
-     - 0.0680 / 0.0690
+     - 32.25
+     - 30.47
+     - 5.52
+     - 1.024
+     - 198
+     - 7.4 / 2.4
    * - ss
-     - 58.64
-     - 57.06
-     - 2.70
-     - 0.99
-     - 101
-     - 0.0664 / 0.0663
+     - 40.13
+     - 31.94
+     - 20.4
+     - 1.020
+     - 224
+     - 14.0 / 7.9
    * - ff
-     - 39.61
-     - 37.34
-     - 5.74
-     - 0.92
-     - 115
-     - 0.0698 / 0.0702
+     - 21.76
+     - 15.02
+     - 31.0
+     - 0.900
+     - 181
+     - 4.2 / 0.7
 
-Neither the transistors nor the model overshoot by more than 0.02% at any of
-the three corners. Each run took about 3.5 minutes of wall time and 6.2 to 7.1
-CPU-minutes, most of it in the macro's transient.
+At tt the model meets the 10% goal. At ss and ff it settles early, because it
+damps the loop more than the transistors do, and only the tt row is judged.
+Each run took about 3.5 minutes of wall time on an idle machine, most of it in
+the macro's transient.
 
 6. Approximations
 =================
@@ -315,14 +317,11 @@ constants measured with driven sines, which lack the real tank's harmonics, and
 the error pair's two modes come from the same bench. The integrator's lead and
 output pair are fitted to one 5 mV step.
 
-The model damps the loop somewhat more than the transistors do. The circuit
-above settles without overshoot, so this does not show in its figures. A
-trial variant of the integrator and the Gm2 mirror, faster than the circuit
-above, rings after the step with 7.4, 13.6 and 4.2% overshoot at tt, ss and ff.
-On it the model settled within 5.7% of the transistors at tt, but 20% early at
-ss and 31% early at ff, with 2.6, 7.5 and 0.7% overshoot. Each block of the
-model, driven by that variant's own transistor waveforms, followed its block
-there within about 2% of the step, so the difference builds up around the loop,
-whose phase margin is small in that variant. At ss the transistors' second
-overshoot leaves the 2% band by a small margin and the model's stays inside
-it, which moves settle_ns by 8 ns.
+The model damps the loop more than the transistors do. The loop rings after
+the step with 7.4, 14.0 and 4.2% overshoot at tt, ss and ff, and the model with
+2.4, 7.9 and 0.7%. In a run with the bias block's former steering switches,
+each block of the model, driven by the transistors' own waveforms, followed its
+block within about 2% of the step, so the difference builds
+up around the loop, whose phase margin is small. At ss the transistors' second
+overshoot leaves the 2% band by a small margin and the model's stays inside it,
+which moves settle_ns by about 8 ns.

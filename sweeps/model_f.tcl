@@ -14,6 +14,7 @@ if {[llength $argv] < 2} {
     exit 2
 }
 set scales [lassign $argv folder]
+set folder [file normalize $folder]
 set osdi [file join $root build model loss_loop.osdi]
 
 try {

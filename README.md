@@ -33,39 +33,40 @@ its plots, is generated into doc/datasheet.md by `make datasheet`.
                                  bias: IBIAS master, EN gating, VCTRL preset
 ```
 
-The main results come from the sign-off run `signoff run signoff/saccade_tank.toml`
-on the sources as committed, at the ss, tt and ff corners of the specification,
-except standby_current, which comes from the standby run of section 9. The drawn
-core (pair, tail, varactors, bank and detector) is simulated from its extracted
-layout, with Magic's capacitance and its fingers folded by `make netlist`. The
-integrator, the Gm2 cell and the bias block are schematics with junction areas and
-wire-load estimates, so signoff's own table labels the rows as schematic. In the
-source column, "extracted core" means vco_core extracted with the integrator, the
-Gm2 cell and the bias block as schematics, and "schematic" means that the bench
-holds only schematic blocks. The mismatch row is 30 fixed-seed samples at tt. No
-figure comes from the model, which does not exist yet. The table gives each row at
-each corner that it runs at.
+The main results come from the sign-off run of .ci/run on a clean clone of
+@COMMIT@ (`signoff run signoff/saccade_tank.toml`), at the ss, tt and ff corners
+of the specification. The drawn core (pair, tail, varactors, bank and detector)
+is simulated from its extracted layout, with Magic's capacitance and its fingers
+folded by `make netlist`. The integrator, the Gm2 cell and the bias block are
+schematics with junction areas and wire-load estimates, so signoff's own table
+labels the rows as schematic. In the source column, "extracted core" means
+vco_core extracted with the integrator, the Gm2 cell and the bias block as
+schematics, "schematic" means that the bench holds only schematic blocks, and
+"model" means the Verilog-A envelope model with constants fitted by the model
+bench at the same corner. The mismatch row is 30 fixed-seed samples at tt. The
+table gives each row at each corner that it runs at.
 
 | Row | Limit | Unit | tt | ss | ff | Status | Run and source |
 |---|---|---|---|---|---|---|---|
-| oscillation_tt, freq_ghz | 2.400 to 2.4835 | GHz | 2.4389 | | | met | sign-off, vco, extracted core |
-| amplitude_tt, amp_dev_db | -1 to 1 | dB | 0.237 | | | met | sign-off, vco, extracted core |
-| amplitude, amp_dev_db | -1 to 1 | dB | 0.237 | 0.238 | -0.001 | met | sign-off, vco, extracted core |
-| amplitude_codes, tuning amp_dev_db | -1 to 1 | dB | 0.271 to 0.295 | 0.330 to 0.381 | -0.014 to 0.021 | met | sign-off, tuning, extracted core |
-| amplitude_mismatch, sigma of amp_err_db | at most 0.333 | dB | 0.096 | | | met | sign-off, offset, extracted core |
-| amplitude_spread_db (goal) | at most 1.0 | dB | 0.538 | | | met | sign-off, goal over the amplitude rows |
-| tuning, cover_mhz | at least 0 | MHz | 28.2 | 54.0 | 36.6 | met | sign-off, tuning, extracted core |
-| settling, settle_ns | at most 250 | ns | 39.2 | 58.6 | 39.6 | met, and the 100 ns stretch row | sign-off, vco, extracted core |
-| overshoot, overshoot_pct | at most 20 | % | 0.007 | 0.003 | 0.014 | met | sign-off, vco, extracted core |
-| startup, startup_ns | at most 400 | ns | 117.3 | 129.1 | 119.0 | met | sign-off, vco, extracted core |
-| integrator_stability, pm_deg | at least 45 | deg | 56.6 | 68.5 | 49.5 | met | sign-off, ota, extracted core |
-| hd3, hd3_dbc | at most -30 | dBc | -39.5 | -40.2 | -41.6 | met | sign-off, vco, extracted core |
-| supply_current, idd_ma | at most 7 | mA | 3.83 | | | met | sign-off, vco, extracted core |
-| pushing, mhz_per_v (stretch) | at most 30 | MHz/V | 27.6 | | | met | sign-off, pushing, extracted core |
-| model_agreement | at most 20 | % | | | | not built | none |
-| varactor_stress, vg_peak_v (project row) | at most 1.95 | V | 1.916 | 1.923 | 1.906 | met | sign-off, tuning, extracted core |
-| gm2_balance, i_balance_ma (project row) | at most 1.75 | mA | 1.19 | 0.82 | 1.41 | met | sign-off, gm2_dc, schematic |
-| standby_current, idd_off_ua (project row) | at most 60 | uA | 32.9 | 25.6 | 42.4 | met | standby run (section 9), standby, extracted core |
+| oscillation_tt, freq_ghz | 2.400 to 2.4835 | GHz | 2.4363 | | | met | sign-off, vco, extracted core |
+| amplitude_tt, amp_dev_db | -1 to 1 | dB | 0.111 | | | met | sign-off, vco, extracted core |
+| amplitude, amp_dev_db | -1 to 1 | dB | 0.111 | 0.251 | -0.148 | met | sign-off, vco, extracted core |
+| amplitude_codes, tuning amp_dev_db | -1 to 1 | dB | 0.147 to 0.165 | 0.346 to 0.376 | -0.159 to -0.129 | met | sign-off, tuning, extracted core |
+| amplitude_mismatch, sigma of amp_err_db | at most 0.333 | dB | 0.108 | | | met | sign-off, offset, extracted core |
+| amplitude_spread_db (goal) | at most 1.0 | dB | 0.593 | | | met | sign-off, goal over the amplitude rows |
+| tuning, cover_mhz | at least 0 | MHz | 30.4 | 56.2 | 38.4 | met | sign-off, tuning, extracted core |
+| settling, settle_ns | at most 250 | ns | 32.3 | 40.1 | 21.8 | met, and the 100 ns stretch row | sign-off, vco, extracted core |
+| overshoot, overshoot_pct | at most 20 | % | 7.4 | 14.0 | 4.2 | met | sign-off, vco, extracted core |
+| startup, startup_ns | at most 400 | ns | 107.5 | 108.0 | 108.1 | met | sign-off, vco, extracted core |
+| integrator_stability, pm_deg | at least 45 | deg | 55.0 | 61.2 | 48.4 | met | sign-off, ota, extracted core |
+| hd3, hd3_dbc | at most -30 | dBc | -39.4 | -39.8 | -41.5 | met | sign-off, vco, extracted core |
+| supply_current, idd_ma | at most 7 | mA | 3.95 | | | met | sign-off, vco, extracted core |
+| pushing, mhz_per_v (stretch) | at most 30 | MHz/V | 26.7 | | | met | sign-off, pushing, extracted core |
+| model_agreement, settle_err_pct | at most 20 | % | 5.5 | | | met | sign-off, model, extracted core and model |
+| varactor_stress, vg_peak_v (project row) | at most 1.95 | V | 1.888 | 1.898 | 1.892 | met | sign-off, tuning, extracted core |
+| gm2_balance, i_balance_ma (project row) | at most 1.75 | mA | 1.00 | 0.79 | 1.27 | met | sign-off, gm2_dc, schematic |
+| standby_current, idd_off_ua (project row) | at most 60 | uA | 32.9 | 25.6 | 42.4 | met | sign-off, standby, extracted core |
+| loss_control_weight, f_weight (project row) | at least 0.7 | | 1.024 | 1.020 | 0.900 | met | sign-off, model, fitted from block benches of the extracted core |
 
 ## 1. Pins
 
@@ -129,7 +130,10 @@ In steady state the detector's output and its replica are compared with VREF
 through the error network, which gives ERRP and ERRN. The integrator drives VCTRL
 until the amplitude meets the setpoint, and the Gm2 cell adds a proportional term
 into SRC whose weight F is the loop gain of that path on its own (section 5.2).
-The bank bits are static, so a code change is a special case (section 4).
+The integrator is fast enough that the integrating loop alone overshoots and
+rings on the detector's slow release, and the proportional path, whose mirror
+pole sits near 1 ns, damps it. The bank bits are static, so a code change is a
+special case (section 4).
 
 ## 4. Special cases
 
@@ -138,10 +142,10 @@ below ground before the divider pulls them up to half of VDD (section 9). The
 bits are static, so the kick comes only with a code change, and it is listed in
 signoff/pending.
 
-At ss the IBIAS pin rises above VDD in the benches, because the steering switches
-in the bias block cannot pass 20 uA at 1.62 V and -40 C and the benches' ideal
-current source drives the pin past the supply (section 9). A real source would run
-out of compliance at VDD instead.
+A downward step of VREF works against the detector's slow release. A 10% step
+down settles in 52.7 ns with 17.1% undershoot at ss and in 21.0 ns with 4.2% at
+ff (sweeps/vco_down.sp, one run each, extracted core; see saccade-tank design
+review, section 3, case R9). The specification's rows judge the upward step.
 
 ## 5. Results
 
@@ -151,10 +155,10 @@ detail the amplitude spread, the loop, the supply current and the core.
 ### 5.1 Amplitude spread
 
 The goal amplitude_spread_db is the larger excursion of the amplitude rows from
-amplitude_tt (0.237 dB) over corners and codes, plus three sigma of the mismatch
-row. The highest amplitude is 0.381 dB (ss) and the lowest -0.014 dB (ff), so
-the larger excursion is 0.251 dB below, and with 0.287 dB of mismatch the spread
-is 0.538 dB.
+amplitude_tt (0.111 dB) over corners and codes, plus three sigma of the mismatch
+row. The highest amplitude is 0.376 dB (ss) and the lowest -0.159 dB (ff), so
+the larger excursion is 0.270 dB below, and with 0.323 dB of mismatch the spread
+is 0.593 dB.
 
 ### 5.2 Loop and F
 
@@ -162,34 +166,49 @@ The proportional path's weight is
 
     F = K k a N Gm2
 
-where K is the change of the amplitude with the tail current, (2/pi) R for a
-current-limited pair with R the tank's loaded differential resistance. The factors
-are listed below. K, and so F, will be fitted by the model bench, which is not
-built yet.
+where K is the change of the amplitude with the tail current, k the detector
+gain, a the error network's gain from VENV to ERRP-ERRN, N the mirror ratio and
+Gm2 the transconductance of the Gm2 pair. The factors are fitted by the model
+bench at each corner from block benches of the extracted core, and are listed
+below from the sign-off run.
 
-| Factor | Meaning | Value | Unit | Source |
-|---|---|---|---|---|
-| K | amplitude per tail current | fitted by the model bench | mV/mA | the coil's 307 ohm alone would give (2/pi) 307 ohm |
-| k | detector gain dVENV/dA | 0.365 (tt), 0.375 (ss), 0.356 (ff) | V/V | offset bench without mismatch, extracted core (section 9) |
-| a | attenuation of the error network | 0.45 | V/V | drawn resistor ratio |
-| N | gain of the mirror into SRC | 27.5 | A/A | drawn device ratio |
-| N Gm2 | slope of the Gm2 cell's output at balance | 31.8 (tt), 30.4 (ss), 28.0 (ff) | mS | sign-off, gm2_dc, schematic |
-| F | loop gain of the Gm2 path alone | fitted by the model bench | | K k a N Gm2 |
+| Factor | Meaning | tt | ss | ff | Unit | Source |
+|---|---|---|---|---|---|---|
+| K | tank amplitude per tail current | 196.5 | 189.6 | 200.4 | mV/mA | sign-off, model bench, tail fit |
+| k | detector gain dVENV/dA | 0.360 | 0.372 | 0.349 | V/V | sign-off, model bench, oscillating core |
+| a | error network gain into ERRP-ERRN | 0.459 | 0.456 | 0.457 | V/V | sign-off, model bench, oscillating core |
+| N Gm2 | slope of the Gm2 output at balance | 31.6 | 31.7 | 28.2 | mS | sign-off, model bench, Gm2 fit |
+| F | loop gain of the Gm2 path alone | 1.024 | 1.020 | 0.900 | | product of the above (loss_control_weight row) |
 
-The technique was compared on the extracted core with `make f0`, which puts both
-Gm2 inputs on ERRN (F = 0 at the same standing current). The settling and
-overshoot after the reference step are listed below against the nominal F of the
-sign-off run.
+The technique is shown by `make sweep-f`, which runs the vco bench with the Gm2
+mirror ratio from a quarter to one and a half of its nominal 27.5, the top cell
+with both Gm2 inputs on ERRN (F = 0 at the same standing current,
+cells/saccade_tank_f0.spice, also `make f0`), and the envelope model from F = 0
+to twice its fitted value. The nominal F and F = 0 are compared below on the
+extracted core; every point is listed with its run in saccade-tank F sweep.
 
-| Case | Figure | Unit | tt | ss | ff |
-|---|---|---|---|---|---|
-| F = 0 (make f0) | settle_ns | ns | 20.5 | 44.1 | 34.7 |
-| F = 0 (make f0) | overshoot_pct | % | 1.27 | 0.10 | 2.89 |
-| nominal F | settle_ns | ns | 39.2 | 58.6 | 39.6 |
-| nominal F | overshoot_pct | % | at most 0.014 | | |
+| Case | Figure | Unit | tt | ss | ff | Run and source |
+|---|---|---|---|---|---|---|
+| nominal F (ratio 27.5) | settle_ns | ns | 32.3 | 40.1 | 21.8 | make sweep-f, vco_f, extracted core |
+| nominal F (ratio 27.5) | overshoot_pct | % | 7.4 | 14.0 | 4.2 | make sweep-f, vco_f, extracted core |
+| F = 0 | settle_ns | ns | 42.0 | 48.3 | 43.0 | make sweep-f, vco_f0, extracted core |
+| F = 0 | overshoot_pct | % | 13.5 | 15.8 | 12.4 | make sweep-f, vco_f0, extracted core |
+| nominal F | settle_ns | ns | 30.5 | 31.9 | 15.0 | make sweep-f, model |
+| F = 0 | settle_ns | ns | 50.7 | 46.2 | 55.4 | make sweep-f, model |
 
-The Gm2 path therefore damps the step but still slows settling, and the balance
-of integrator against Gm2 is listed in signoff/pending.
+The sweep ran at 72df578, with the model sweep's folder handling fixed in the
+next commit, and its transistor figures at ratio 27.5 equal the sign-off run's.
+The Gm2 mirror pole fitted by the model bench is 0.81, 0.81 and 0.76 ns at tt,
+ss and ff, and the error pair's two time constants are 6.6 and 13.3 ns at tt.
+
+With F = 0 the loop overshoots by 12 to 16% and rings on the detector's slow
+release, and the nominal F settles faster with less overshoot at every corner.
+Beyond the nominal ratio, settling at ss grows again (48.9 ns at 1.25 times),
+while the overshoot at ff keeps falling. The model follows the trend, and damps
+the loop more than the transistors do at ss and ff (saccade-tank envelope model,
+section 5). Settling against F, transistors and model, is plotted below.
+
+![Settling time against F](doc/sweep_f.png)
 
 ### 5.3 Supply current
 
@@ -245,17 +264,16 @@ bench at ss, tt and ff, `make mc` the 30-sample mismatch run of the offset
 bench, `make f0` the vco bench with the Gm2 path held off, `make crossings` the
 block benches at the crossed corners, `make layout-png` the picture of the
 layout, and `make signoff` the whole sign-off of the core and the macro.
-`make model` and `make sweep-f` fail with a message, because those parts are
-not built yet.
+`make model` compiles the envelope model with OpenVAF and runs it once at its
+default parameters. `make sweep-f` runs the F sweep of section 5.2 (about 25
+minutes on 8 cores, outside CI) and writes doc/sweep_f.csv, doc/sweep_f.rst and
+doc/sweep_f.png through sweeps/collect_f.py.
 
 `make datasheet` runs doc/datasheet.py, which writes doc/datasheet.md and the
 plots doc/envelope.png and doc/tuning.png from the last sign-off run in
-build/signoff/saccade_tank/spec, and the F sweep's table and doc/settling_f.png
-from doc/sweep_f.csv when that file exists. The make variable DATASHEET_RUNS names
-further `signoff sim` output folders, whose rows fill those that the sign-off run
-lacks. The committed datasheet was written with
-`make datasheet DATASHEET_RUNS=/tmp/ds_runs/standby`, because the last sign-off
-run in build/ predates the standby bench.
+build/signoff/saccade_tank/spec, with the F sweep from doc/sweep_f.csv. The make
+variable DATASHEET_RUNS names further `signoff sim` output folders, whose rows
+fill those that the sign-off run lacks.
 
 ## 7. Tools
 
@@ -268,12 +286,14 @@ The project needs these tools, which the machine provides:
 | magic, netgen, klayout | the core's layout, extraction, LVS and DRC, run by the Makefile and signoff |
 | tclsh with tcltest | the measurement package in meas/, its tests and the netlist folding |
 | $PYTHON_EXE with the klayout module | the picture of the layout |
-| /usr/bin/python3 with python3-matplotlib | the datasheet and its plots, installed from Debian by `make datasheet` when missing |
+| openvaf | the Verilog-A envelope model, compiled by `make model` |
+| /usr/bin/python3 with python3-matplotlib | the datasheet, the F sweep's table and the plots, installed from Debian by `make datasheet` and `make sweep-f` when missing |
 
 .ci/run installs Tcl (tclsh and tcltest) from Debian where it is missing, runs
-`make test`, draws and extracts the core (`make netlist`), runs
-`signoff run` on signoff/vco_core.toml and signoff/saccade_tank.toml, and prints
-signoff/pending and each bench's wall time. It does not write the datasheet.
+`make test`, draws and extracts the core (`make netlist`), compiles the model
+(`make model`), runs `signoff run` on signoff/vco_core.toml and
+signoff/saccade_tank.toml, and prints signoff/pending and each bench's wall
+time. It does not write the datasheet or run the F sweep.
 
 ## 8. Benches
 
@@ -289,6 +309,7 @@ extracted, with the other blocks as schematics with their wire-load estimates.
 | pushing | benches/pushing.sp | whole macro at tt, VDD stepped by 50 mV with a 1 ns edge |
 | gm2_dc | benches/gm2_dc.sp | Gm2 cell with the bias block, output current into SRC against the error |
 | standby | benches/standby.sp | whole macro with EN held low through its 1 kOhm for 300 ns, mean currents over the last 100 ns |
+| model | benches/model.tcl | block fits of tank, tail, detector, error pair, integrator and Gm2 cell, the envelope model and the vco bench's transient, compared on the 2% settling time |
 | core_cv | benches/core_cv.sp | the extracted core alone, capacitance across TP and TN at 2.44 GHz, code 0, VTUNE 0.2 and 1.6 V (signoff/vco_core.toml) |
 
 The vco, tuning, pushing and standby benches and the F = 0 sweep take the coil,
@@ -306,66 +327,38 @@ schematic core.
 
 ## 9. Run notes
 
-A run of .ci/run on a clean clone with an empty HOME took 707 s of wall time on
-8 cores and ended SIGNOFF PASS for vco_core and SIGNOFF OPEN for saccade_tank,
-with only model_agreement open. The macro's bench times, from
-.ci/bench_times.tcl, are listed below. Each bench's time limit in
-signoff/saccade_tank.toml is at least four times its longest run, because two
-sign-off runs sharing these 8 cores took more than twice as long and timed out
-at tighter limits.
-
-| Bench | Runs | Longest run (s) | All runs (s) |
-|---|---|---|---|
-| vco | 3 | 178 | 527 |
-| tuning | 3 | 596 | 1770 |
-| offset | 30 | 39 | 930 |
-| ota | 3 | 2 | 5 |
-| pushing | 1 | 128 | 128 |
-| gm2_dc | 3 | 1 | 2 |
-
-The standby bench was added after that run. Its three corners ran in 13 s of wall
-time on two cores with `signoff sim -j 2 signoff/saccade_tank.toml standby --out
-/tmp/ds_runs/standby`, against a limit of 5 minutes.
+@CIRUN@
 
 The extracted core folded by `make netlist` has 22 transistors against 1,052 in
 Magic's own netlist, with the same 363 capacitors, and the vco bench runs in a
-few minutes on it instead of more than 30. The folding keeps every extracted capacitor and each device's
-total width, junction areas and perimeters, and gives the folded device its
-finger count as nf, so that the kit's mismatch scales with the whole gate area
-as it does for separate fingers.
-
-The offset bench was also run once at each corner without mismatch
-(`signoff sim signoff/saccade_tank.toml offset --samples 0`, extracted core). The
-ERRP/ERRN common mode is 0.531 V at tt, 0.456 V at ss and 0.612 V at ff. The Gm2
-cell's tail has 0.91, 0.60 and 1.20 V across it, and the OTA's tail 0.65, 0.40
-and 0.88 V. The detector gain k is 0.365, 0.375 and 0.356.
+few minutes on it instead of more than 30. The folding keeps every extracted
+capacitor and each device's total width, junction areas and perimeters, and
+gives the folded device its finger count as nf, so that the kit's mismatch
+scales with the whole gate area as it does for separate fingers.
 
 The envelope and the common mode were read from the raw files of the sign-off
-run. In the vco bench the start-up peaks at 0.828 V peak differential at tt and
-0.829 V at ff, 36 ns after EN, while the Gm2 cell's current ramps in, and at
-0.847 V at ss, 90 ns after EN, when the integrator joins. The steady 2f common
-mode on TP and TN is 15 to 16 mV pp at every corner. The tuning bench starts up
-at VTUNE = 1.6 V, so the varactor_stress row judges the oxide stress of that
-start-up.
+run on a clean clone of 24417ff, whose netlists are those of the run above. In
+the vco bench the start-up peaks at 0.756 V peak differential at tt (57 ns after
+the start of the run), 0.738 V at ss (66 ns) and 0.798 V at ff (51 ns), while
+the Gm2 cell's current ramps in. The steady 2f common mode on TP and TN is 12 to
+13 mV pp at every corner. The tuning bench starts up at VTUNE = 1.6 V, so the
+varactor_stress row judges the oxide stress of that start-up.
 
-The bank switch nodes were read from a tuning run at ss and at ff with the same
-netlists and extra probes (bit 0, extracted core). During the start-up, with
-both bits off, the lowest node voltage is 0.539 V at ss and 0.735 V at ff, and
-the highest 1.13 and 1.34 V, so the junctions stay reverse-biased and no
-terminal is more than 1.34 V from the grounded gate. With the bit on, the nodes
-sit at 21 to 33 mV. When bit 0 turns off at a code change, its gate edge kicks
-the nodes to -0.39 V at ss and -0.49 V at ff before the divider pulls them up to
-half of VDD, which is listed in signoff/pending.
+The bank switch nodes were read from a tuning run at ss and at ff with extra
+probes (bit 0, extracted core), before the loop was rebalanced; the core and
+the bank are unchanged since. During the start-up, with both bits off, the
+lowest node voltage is 0.539 V at ss and 0.735 V at ff, and the highest 1.13
+and 1.34 V, so the junctions stay reverse-biased and no terminal is more than
+1.34 V from the grounded gate. With the bit on, the nodes sit at 21 to 33 mV.
+When bit 0 turns off at a code change, its gate edge kicks the nodes to -0.39 V
+at ss and -0.49 V at ff before the divider pulls them up to half of VDD, which
+is listed in signoff/pending.
 
-The standby run puts the IBIAS pin at 0.80 V at tt and 0.75 V at ff, but at
-4.06 V at ss, where it takes 17.6 uA including the 1 MOhm in parallel with the
-source. The operating point of the sign-off run's vco bench at ss, with EN low,
-shows the same 4.06 V, with the replica node and VCTRL at 0.805 V under a steering
-switch whose gate is at 1.62 V. A copy of the standby run's deck at ss with EN
-held high instead, run by hand, put the pin at 3.82 V and NBIAS at 0.80 V, with
-17.8 uA into the pin, so the master's steering switch has the same limit while the
-macro runs.
+The IBIAS pin rose to about 4 V at ss in the benches before the bias block's
+steering switches became LVT devices (saccade-tank design failures, item 18).
+The standby run of the sign-off above takes its figures with the fix.
 
 The crossing runs of each block's shortest bench (make crossings) are recorded
-in saccade-tank crossing runs. The Gm2 cell misses the project's gm2_balance row
-at ff, 1.62 V and 85 C, which is listed in signoff/pending.
+in saccade-tank crossing runs. At ff, 1.62 V and 85 C the Gm2 cell's slope
+falls to 9.9 mS, so F falls to about 0.3 there, which is listed in
+signoff/pending.
