@@ -112,10 +112,17 @@ layout-png:
 
 DATASHEET_RUNS ?=
 
-datasheet:
+SPEC_TABLE := build/signoff/saccade_tank/spec/table.md
+
+datasheet: $(SPEC_TABLE)
 	@/usr/bin/python3 -c 'import matplotlib' 2>/dev/null || \
 	    { apt-get update -q && apt-get install -y -q python3-matplotlib; }
 	/usr/bin/python3 doc/datasheet.py $(addprefix --run ,$(DATASHEET_RUNS))
+
+# the macro's sign-off, when no run is there to read
+$(SPEC_TABLE):
+	$(MAKE) netlist model
+	$(SIGNOFF) run $(CONFIG)
 
 # ------------------------------------------------------------------------------
 # Envelope model

@@ -247,7 +247,11 @@ def run_netlists(run):
     bodies = {}
     top = []
     current = None
-    for name in ("run.sp", "cells.spice"):
+
+    # A command bench writes its own decks, so every cell it was given counts.
+    command = not os.path.isfile(os.path.join(run, "run.sp")) and \
+        os.path.isfile(os.path.join(run, "command.log"))
+    for name in ("cells.spice",) if command else ("run.sp", "cells.spice"):
         path = os.path.join(run, name)
         if not os.path.isfile(path):
             raise DatasheetError(f"{path}: not found")
@@ -263,6 +267,8 @@ def run_netlists(run):
                 if keyword == ".subckt":
                     current = words[1]
                     bodies[current] = []
+                    if command:
+                        top.append(current)
                 elif keyword == ".ends":
                     current = None
                 elif keyword.startswith("x"):
@@ -309,7 +315,10 @@ def netlist_label(folder, bench):
     if not extracted:
         return schematic_text
     label = f"{', '.join(extracted)} extracted"
-    return f"{label}, with {schematic_text}" if schematic_text else label
+    label = f"{label}, with {schematic_text}" if schematic_text else label
+    if bench == "model":
+        label += ", and the Verilog-A model fitted to them"
+    return label
 
 
 # ------------------------------------------------------------------------------

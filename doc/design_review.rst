@@ -383,7 +383,7 @@ listed in the following table with what was done.
      - Binding row
      - Overshoot 4.2 to 14.0% at the three corners. The OTA's margin is 51.3
        to 58.3 degrees at the six crossed corners (make crossings) and 48.4 to
-       63.8 degrees at ss, tt and ff.
+       61.2 degrees at ss, tt and ff.
      - overshoot and integrator_stability at every corner (in CI),
        doc/crossings.rst.
    * - R8
@@ -391,7 +391,7 @@ listed in the following table with what was done.
        oxide limit.
      - Oxide reliability
      - Measured: the peak gate-to-channel voltage over the tuning run, which
-       starts up at VTUNE 1.6 V, is 1.886 to 1.898 V (was 1.906 to 1.923 V).
+       starts up at VTUNE 1.6 V, is 1.888 to 1.898 V (was 1.906 to 1.923 V).
      - varactor_stress at every corner (in CI).
    * - R9
      - A downward step or the fall after the start-up overshoot works against
@@ -434,6 +434,7 @@ listed in the following table with what was done.
    * - R13
      - The OTA's shorter NMOS mirror raises its offset.
      - Amplitude spread
-     - Measured: 0.097 dB sigma over 30 samples (was 0.096 dB), spread goal
-       0.562 dB against 1 dB.
+     - Measured: 0.108 dB sigma over 30 samples (was 0.096 dB), spread goal
+       0.593 dB against 1 dB, with the bias fix of doc/design_failures.rst,
+       item 18.
      - amplitude_mismatch and the spread goal (in CI).

@@ -34,7 +34,7 @@ its plots, is generated into doc/datasheet.md by `make datasheet`.
 ```
 
 The main results come from the sign-off run of .ci/run on a clean clone of
-@COMMIT@ (`signoff run signoff/saccade_tank.toml`), at the ss, tt and ff corners
+200b6ec (`signoff run signoff/saccade_tank.toml`), at the ss, tt and ff corners
 of the specification. The drawn core (pair, tail, varactors, bank and detector)
 is simulated from its extracted layout, with Magic's capacitance and its fingers
 folded by `make netlist`. The integrator, the Gm2 cell and the bias block are
@@ -196,8 +196,8 @@ extracted core; every point is listed with its run in saccade-tank F sweep.
 | nominal F | settle_ns | ns | 30.5 | 31.9 | 15.0 | make sweep-f, model |
 | F = 0 | settle_ns | ns | 50.7 | 46.2 | 55.4 | make sweep-f, model |
 
-The sweep ran at 72df578, with the model sweep's folder handling fixed in the
-next commit, and its transistor figures at ratio 27.5 equal the sign-off run's.
+The sweep ran at 72df578, with the model sweep's folder handling fixed in
+200b6ec, and its transistor figures at ratio 27.5 equal the sign-off run's.
 The Gm2 mirror pole fitted by the model bench is 0.81, 0.81 and 0.76 ns at tt,
 ss and ff, and the error pair's two time constants are 6.6 and 13.3 ns at tt.
 
@@ -327,7 +327,25 @@ schematic core.
 
 ## 9. Run notes
 
-@CIRUN@
+The run of .ci/run on a clean clone of 200b6ec with the lock beside it and an
+empty HOME took 999 s of wall time on 8 cores and ended SIGNOFF PASS for
+vco_core and SIGNOFF PASS for saccade_tank, with both planted faults of the
+macro caught (no_miller_cap by integrator_stability, gm2_mirror_tenth by
+loss_control_weight). The macro's bench times, from .ci/bench_times.tcl, are
+listed below. Each bench's time limit in signoff/saccade_tank.toml is at least
+twice its longest run, because two sign-off runs sharing these 8 cores took
+more than twice as long and timed out at tighter limits.
+
+| Bench | Runs | Longest run (s) | All runs (s) |
+|---|---|---|---|
+| vco | 3 | 216 | 575 |
+| tuning | 3 | 672 | 1957 |
+| model | 3 | 276 | 777 |
+| offset | 30 | 43 | 1068 |
+| pushing | 1 | 184 | 184 |
+| ota | 3 | 3 | 7 |
+| standby | 3 | 2 | 4 |
+| gm2_dc | 3 | 1 | 2 |
 
 The extracted core folded by `make netlist` has 22 transistors against 1,052 in
 Magic's own netlist, with the same 363 capacitors, and the vco bench runs in a
@@ -337,10 +355,14 @@ gives the folded device its finger count as nf, so that the kit's mismatch
 scales with the whole gate area as it does for separate fingers.
 
 The envelope and the common mode were read from the raw files of the sign-off
-run on a clean clone of 24417ff, whose netlists are those of the run above. In
+runs on clean clones of 24417ff and 200b6ec, which have the same netlists. In
 the vco bench the start-up peaks at 0.756 V peak differential at tt (57 ns after
 the start of the run), 0.738 V at ss (66 ns) and 0.798 V at ff (51 ns), while
-the Gm2 cell's current ramps in. The steady 2f common mode on TP and TN is 12 to
+the Gm2 cell's current ramps in, and the Gm2 path alone then holds it near
+0.65 to 0.67 V. When the integrator joins, at about 85 ns after EN, it pulls
+that error out quickly, and the envelope dips to 0.509 V at tt, 0.520 V at ss
+and 0.479 V at ff before it rings in by about 150 ns (doc/envelope.png). The
+dip is within the startup row and is listed in signoff/pending. The steady 2f common mode on TP and TN is 12 to
 13 mV pp at every corner. The tuning bench starts up at VTUNE = 1.6 V, so the
 varactor_stress row judges the oxide stress of that start-up.
 
