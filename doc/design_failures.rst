@@ -89,8 +89,7 @@ integrator already carries a proportional term of about the same weight as the
 Gm2 path. The two add to a proportional gain near 2, whose crossover meets the
 envelope, detector and error-network poles. A first attempt to cure it by halving
 the error network's resistance made both cases slower (64.9 ns and 49.3 ns) and
-was undone. This is open: the sweep of settling against F is not built yet, and
-the split of proportional gain between the two paths is to be set from it.
+was undone. The balance was redone later from the envelope equations (item 17).
 
 10. Amplitude following the tank's 2f common mode
 =================================================

@@ -61,12 +61,12 @@ The findings of the first review are listed in the following table.
        the Gm2 path was inert.
      - Technique inert
      - F defined as the proportional loop gain, Gm2 cell with a mirror gain of
-       27.5 into SRC and its balanced current subtracted (see S1). F is 1.06 at
-       tt, 1.01 at ss and 0.91 at ff (README). The integrator's own compensation
+       27.5 into SRC and its balanced current subtracted (see S1). F was 1.06 at
+       tt, 1.01 at ss and 0.91 at ff in the first circuit. The integrator's own compensation
        zero adds a proportional term of similar weight.
      - settling and overshoot rows at every corner (in CI), the vco bench with and
-       without the Gm2 path (README). make sweep-f and the model's fitted F are
-       *not built*.
+       without the Gm2 path, make sweep-f and the model bench's fitted F (README,
+       section 5.2, and the loss_control_weight row in CI).
    * - 6
      - At ss the followers sit near 0.65 V, so one of an NMOS Gm2 pair or a
        pfet_01v8 OTA pair starves.
@@ -98,8 +98,9 @@ The findings of the first review are listed in the following table.
      - Blocks tuning
      - Bank step of 125 fF (three steps must exceed 1.2 times the fixed spread),
        span of every code at least 146 fF + 1.13 step + 70 fF at ss and ff.
-     - tuning row at all corners (in CI). The crossing run with passives against
-       transistors is *not built*.
+     - tuning row at all corners (in CI), and the core's small-signal span at the
+       crossings with passives against transistors (doc/crossings.rst). The
+       tuning bench itself at those crossings is *not built*.
    * - 10
      - Twelve minutes buy about 1 us, too short for eight settled readings, and
        the CI total was understated.
