@@ -202,7 +202,9 @@ The Gm2 mirror pole fitted by the model bench is 0.81, 0.81 and 0.76 ns at tt,
 ss and ff, and the error pair's two time constants are 6.6 and 13.3 ns at tt.
 
 With F = 0 the loop overshoots by 12 to 16% and rings on the detector's slow
-release, and the nominal F settles faster with less overshoot at every corner.
+release, worst at ss, where the start-up margin fitted by the model bench is
+largest (2.23, against 1.89 at tt and 1.50 at ff). The nominal F settles faster
+with less overshoot at every corner.
 Beyond the nominal ratio, settling at ss grows again (48.9 ns at 1.25 times),
 while the overshoot at ff keeps falling. The model follows the trend, and damps
 the loop more than the transistors do at ss and ff (saccade-tank envelope model,
