@@ -5,7 +5,7 @@ CONFIG  := signoff/saccade_tank.toml
 SIGNOFF := signoff
 CORNERS := ss tt ff
 
-.PHONY: all typ corners mc f0 crossings blocks test signoff lock layout netlist pex layout-png model sweep-f datasheet clean
+.PHONY: all typ corners mc f0 crossings blocks test signoff lock layout netlist pex layout-png model sweep-f datasheet plotting clean
 
 all: test netlist signoff
 
@@ -37,9 +37,7 @@ F_RATIOS := 6.875,13.75,20.625,27.5,34.375,41.25
 F_SCALES := 0 0.125 0.25 0.5 0.75 1 1.25 1.5 2
 SWEEP_F  := build/sweep_f
 
-sweep-f: netlist model
-	@/usr/bin/python3 -c 'import matplotlib' 2>/dev/null || \
-	    { apt-get update -q && apt-get install -y -q python3-matplotlib; }
+sweep-f: netlist model plotting
 	@rm -rf $(SWEEP_F) && mkdir -p $(SWEEP_F)
 	$(SIGNOFF) sim sweeps/sweeps.toml vco_f --at ratio=$(F_RATIOS) --out $(SWEEP_F)/transistors \
 	    > $(SWEEP_F)/vco_f.txt || { cat $(SWEEP_F)/vco_f.txt; exit 1; }
@@ -114,10 +112,13 @@ DATASHEET_RUNS ?=
 
 SPEC_TABLE := build/signoff/saccade_tank/spec/table.md
 
-datasheet: $(SPEC_TABLE)
+datasheet: $(SPEC_TABLE) plotting
+	/usr/bin/python3 doc/datasheet.py $(addprefix --run ,$(DATASHEET_RUNS))
+
+# matplotlib from Debian, for the datasheet and the F sweep
+plotting:
 	@/usr/bin/python3 -c 'import matplotlib' 2>/dev/null || \
 	    { apt-get update -q && apt-get install -y -q python3-matplotlib; }
-	/usr/bin/python3 doc/datasheet.py $(addprefix --run ,$(DATASHEET_RUNS))
 
 # the macro's sign-off, when no run is there to read
 $(SPEC_TABLE):

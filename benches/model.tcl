@@ -667,6 +667,13 @@ proc model::operating_point {fit} {
         integral $vctrl vctrl $vctrl tail $tail gm2 $gm2
 }
 
+# F, the loop gain of the Gm2 path alone, at the fit's fscale.
+proc model::f_weight {fit} {
+    dict with fit {
+        expr {$fscale * $tank_k * $det_k * $err_gain * $gm2_gain}
+    }
+}
+
 proc model::run_model {fit stimulus osdi} {
     set card [join [lmap {name value} $fit {format "+ %-11s = %.10g" $name $value}] \n]
     set nodeset [join [lmap {name value} [model::operating_point $fit] {
@@ -749,8 +756,8 @@ proc model::main {} {
         set error [expr {100.0 * abs($t_model - $t_transistors) / $t_transistors}]
     }
 
+    set f_weight [model::f_weight $fit]
     dict with fit {
-        set f_weight [expr {$tank_k * $det_k * $err_gain * $gm2_gain}]
         set w_i [expr {$tank_k * $det_k * $err_gain * $tail_gm * $int_rate}]
     }
     set figures [dict create \

@@ -96,7 +96,8 @@ def main():
     model_sweep = os.path.join(folder, "model_f.txt")
     for corner, scale, figures in read_sim(model_sweep, "model_f"):
         rows.append([corner, "model", f"{scale * NOMINAL_RATIO:g}",
-                     f"{fitted[corner] * scale:.4g}", value(figures, "settle_ns", model_sweep),
+                     value(figures, "f_weight", model_sweep),
+                     value(figures, "settle_ns", model_sweep),
                      value(figures, "overshoot_pct", model_sweep),
                      value(figures, "igm2_ma", model_sweep),
                      f"{folder}/model/spec/model/{corner} (fit), scale {scale:g}"])

@@ -55,11 +55,8 @@ try {
             set gm2 [lmap value [dict get $v v(gm2)] {expr {$value * 1e3}}]
             set current [meas::mean $t $gm2 300.0 390.0 {model Gm2 current}]
 
-            dict with fitted {
-                set weight [expr {$scale * $tank_k * $det_k * $err_gain * $gm2_gain}]
-            }
             set items {}
-            foreach {name value} [list f_weight $weight \
+            foreach {name value} [list f_weight [model::f_weight $fit] \
                     settle_ns [dict get $figures settle_ns] \
                     overshoot_pct [dict get $figures overshoot_pct] igm2_ma $current] {
                 lappend items "$name=[meas::format_figure $value]"
