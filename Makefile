@@ -5,7 +5,7 @@ CONFIG  := signoff/saccade_tank.toml
 SIGNOFF := signoff
 CORNERS := ss tt ff
 
-.PHONY: all typ corners mc f0 crossings blocks test signoff lock layout netlist pex layout-png model sweep-f datasheet plotting clean
+.PHONY: all typ corners mc f0 crossings crossing-blocks route-bounds blocks test signoff lock layout netlist route pex layout-png model sweep-f datasheet plotting clean
 
 all: test netlist signoff
 
@@ -48,13 +48,40 @@ sweep-f: netlist model plotting
 	tclsh sweeps/model_f.tcl $(SWEEP_F)/model/spec/model $(F_SCALES) > $(SWEEP_F)/model_f.txt
 	/usr/bin/python3 sweeps/collect_f.py $(SWEEP_F)
 
-# block benches at the crossed corners, once before the corners count as closed
-crossings: netlist
-	@mkdir -p build/crossings
+# block benches and the whole macro at the crossed corners, once before the
+# corners count as closed
+CROSSED      := ff_low_hot ss_high_cold ss_hot ff_cold ss_rc_low ff_rc_high
+BAND_CROSSED := ss_rc_low ff_rc_high
+CROSSINGS    := build/crossings
+
+crossings: crossing-blocks $(addprefix crossing-vco-,$(CROSSED)) $(addprefix crossing-band-,$(BAND_CROSSED))
+
+crossing-blocks: netlist
+	@mkdir -p $(CROSSINGS)
 	for bench in core_cv offset ota gm2_dc; do \
-	    $(SIGNOFF) sim sweeps/crossings.toml $$bench --out build/crossings/$$bench \
-	        > build/crossings/$$bench.txt || exit 1; \
+	    $(SIGNOFF) sim sweeps/crossings.toml $$bench --out $(CROSSINGS)/$$bench \
+	        > $(CROSSINGS)/$$bench.txt || exit 1; \
 	done
+
+crossing-vco-%: netlist
+	@mkdir -p $(CROSSINGS)
+	$(SIGNOFF) sim sweeps/crossings.toml vco --corner $* --out $(CROSSINGS)/vco_$* \
+	    > $(CROSSINGS)/vco_$*.txt || { cat $(CROSSINGS)/vco_$*.txt; exit 1; }
+
+crossing-band-%: netlist
+	@mkdir -p $(CROSSINGS)
+	$(SIGNOFF) sim sweeps/crossings.toml band --corner $* --out $(CROSSINGS)/band_$* \
+	    > $(CROSSINGS)/band_$*.txt || { cat $(CROSSINGS)/band_$*.txt; exit 1; }
+
+# tuning at both bounds of the route inductance: none, and the straps' full
+# self-inductance with no mutual (scale 1 / (1 - k), with k from benches/route.spice)
+ROUTE_FULL = $(shell awk '$$1 == "KR" { printf "%.4f", 1 / (1 - $$4) }' benches/route.spice)
+
+route-bounds: netlist
+	@mkdir -p build/route_bounds
+	$(SIGNOFF) sim sweeps/sweeps.toml tuning --at route=1e-6,$(ROUTE_FULL) --out build/route_bounds/runs \
+	    > build/route_bounds/tuning.txt || { cat build/route_bounds/tuning.txt; exit 1; }
+	@cat build/route_bounds/tuning.txt
 
 # block benches at tt, run while a block is designed
 blocks:
@@ -69,7 +96,7 @@ blocks:
 test:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: netlist model
 	$(SIGNOFF) run signoff/vco_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
@@ -91,11 +118,19 @@ layout:
 	    > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/vco_core.gds || { tail -20 build/layout/magic.log; exit 1; }
 
-# Magic's netlist with parallel fingers folded, which the macro's benches simulate
+# Magic's capacitance-only netlist with parallel fingers folded, which the
+# macro's benches simulate. The core's own configuration extracts with
+# resistance, so the capacitance-only run overrides it. The old netlist is
+# removed first, so that a failed extraction leaves none to simulate.
 netlist: layout
-	$(SIGNOFF) extract signoff/vco_core.toml vco_core
+	@rm -f build/pex/vco_core.spice
+	$(SIGNOFF) extract signoff/vco_core.toml vco_core -D parasitics=c
 	@mkdir -p build/pex
 	tclsh layout/merge_fingers.tcl build/extracted/vco_core.spice build/pex/vco_core.spice
+
+# inductance of the tank straps, from the drawn layout into the macro's hookup
+route: layout
+	tclsh layout/route_inductance.tcl build/layout/vco_core.straps benches/route.spice
 
 pex: netlist
 	$(SIGNOFF) run signoff/vco_core.toml

@@ -5,8 +5,9 @@
 * drives vdd, vrefs, b0s, b1s and vtune.
 .include $ROOT/benches/coil.spice
 
-* coil and loads
-XCOIL tp    tn    vdd   coil
+* coil, tank straps and loads
+XCOIL tpc   tnc   vdd   coil
+.include $ROOT/benches/route.spice
 CLP   tp    0     25f
 CLN   tn    0     25f
 CLVC  vctrl 0     0.5p

@@ -6,7 +6,6 @@ integrator rate and enable glitch
 * -----------------------------------------------------------------------------
 * Supply, bias and enable
 * -----------------------------------------------------------------------------
-.include $ROOT/benches/error_cm.spice
 .param vpre  = 0.9
 .param ten   = 50n
 .param tstep = 300n
@@ -27,10 +26,23 @@ spreset pres   vctrl  dis   0  swbench
 .model swbench sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 * -----------------------------------------------------------------------------
+* Error common mode
+* -----------------------------------------------------------------------------
+* The detector runs at the tank's DC level from a bias master of its own, which
+* stays on through the enable edge, so the OTA's inputs hold still while it
+* wakes. ERRN does not depend on the amplitude, and ERRP meets it at the
+* setpoint, so ecmn copies it to the inputs as their common mode.
+ibdet   vdd    nbdet  20u
+xbdet   nbdet  nbdet  0     0  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vvr     vrefs  0      0.6
+rvr     vrefs  vref   1k
+xdet    vdd    vdd    vref  detp  detn  nbdet vdd 0 env_det
+
+* -----------------------------------------------------------------------------
 * Inputs, device under test and load
 * -----------------------------------------------------------------------------
-vcmn    cmn    0      {vcm}
-vcmp    cmp    0      pwl(0 {vcm} {tstep} {vcm} {tstep + 1n} {vcm + estep})
+ecmn    cmn    0      detn   0  1
+vstep   cmp    cmn    pwl(0 0 {tstep} 0 {tstep + 1n} {estep})
 rerrn   cmn    errn   30k
 rerrp   cmp    errp   30k
 

@@ -6,7 +6,6 @@ integrator OTA phase margin in unity feedback
 * -----------------------------------------------------------------------------
 * Supply, bias and common mode
 * -----------------------------------------------------------------------------
-.include $ROOT/benches/error_cm.spice
 .param vset = 0.9
 
 vdd     vdd    0      {vdd}
@@ -16,7 +15,7 @@ ribias  vdd    ib     1meg
 ven     en     0      {vdd}
 xbias   ib     en     nbias vctrl vdd 0 bias
 
-vcm     cm     0      {vcm}
+ecm     cm     0      core_errn 0 1
 rerrn   cm     errn   9.9k
 
 * -----------------------------------------------------------------------------
@@ -25,10 +24,12 @@ rerrn   cm     errn   9.9k
 xdut    errp   errn   vctrl nbias vddut 0 integrator
 
 * The drawn core loads VCTRL with its tail gate. TP and TN sit at VDD without
-* swing, so the pair's current flows into vsrc, and the core's own error outputs
-* are left open.
+* swing, so the pair's current flows into vsrc. The core's ERRN does not depend
+* on the amplitude, and ERRP meets it at the setpoint, so ecm copies it to the
+* OTA's inputs as their common mode.
 vvt     vtune  0      0.9
-vvr     vref   0      0.6
+vvr     vrefs  0      0.6
+rvr     vrefs  vref   1k
 xcore   vdd    vdd    vtune vdd 0 vctrl src en vref core_errp core_errn nbias vdd 0 vco_core
 xgm2    errp   errn   src   nbias vdd 0 gm2_cell
 vsrc    src    0      0.9
@@ -43,7 +44,8 @@ cload   vctrl  0      0.5p
 vinj    vctrl  inj    dc 0 ac 1
 iinj    0      inj    dc 0 ac 0
 vsense  inj    fb     0
-vshift  fb     fbl    {vset - vcm}
+vshift  fb     fbs    {vset}
+eshift  fbl    fbs    cm    0 1
 rerrp   fbl    errp   9.9k
 
 .control
@@ -54,6 +56,8 @@ op
 let vout  = v(vctrl)
 let vtail = v(vdd) - v(xdut.s)
 let idut  = i(vsup) * 1e6
+let vcm   = v(cm)
+echo "err_cm_v = $&vcm"
 echo "vctrl_v = $&vout"
 echo "tail_vsd_v = $&vtail"
 echo "idd_ua = $&idut"

@@ -28,7 +28,7 @@ XM6   VCTRL X     S6   VSS  sky130_fd_pr__nfet_01v8     w=40   l=1    ad=11.6  a
 XS6   S6    END   VSS  VSS  sky130_fd_pr__nfet_01v8     w=20   l=0.15 ad=5.8   as=5.8   pd=40.58  ps=40.58  $ under 10 mV drop
 XML   VCTRL PL    SL   VDD  sky130_fd_pr__pfet_01v8     w=80   l=0.5  ad=23.2  as=23.2  pd=160.58 ps=160.58 $ 136 uA load
 XSL   SL    ENDB  VDD  VDD  sky130_fd_pr__pfet_01v8     w=40   l=0.15 ad=11.6  as=11.6  pd=80.58  ps=80.58  $ 15 mV drop
-XCI   FZ    VCTRL           sky130_fd_pr__cap_mim_m3_1  w=25   l=25                                        $ C_int 1.27 pF
+XCI   FZ    VCTRL           sky130_fd_pr__cap_mim_m3_1  w=26.5 l=26.5                                      $ C_int 1.42 pF
 XRZ   F     FZ    VSS       sky130_fd_pr__res_high_po   w=0.35 l=1                                         $ 2 kohm lead zero
 
 * -----------------------------------------------------------------------------

@@ -11,8 +11,8 @@
 * at some cost in span.
 XCP   TP    gp    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3                                              $ 5.5 pF, 3x the varactor maximum
 XCN   TN    gn    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3                                              $ matches XCP
-XRP   gp    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=9.5                                          $ 5 kohm, gates follow VTUNE ramps
-XRN   gn    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=9.5                                          $ matches XRP
+XRP   gp    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20.4                                         $ 10 kohm, light on the tank, 75 ns with the gate
+XRN   gn    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20.4                                         $ matches XRP
 XVP   VTUNE gp    VTUNE VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=420 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ 300 fF span per code or more
 XVN   VTUNE gn    VTUNE VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=420 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ matches XVP
 
@@ -21,8 +21,8 @@ XVN   VTUNE gn    VTUNE VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=420 ad=0.87 as=
 * Its common-mode capacitance puts the common-mode resonance with the coil's
 * 0.5 nH near 3 GHz, between f0 and 2f, so the 2f common mode that the peak
 * followers read stays small. The pair across TP and TN is drawn anti-parallel.
-XF1   TP    TN    sky130_fd_pr__cap_mim_m3_1 w=8.9  l=8.9                                               $ centres the extracted band at tt
-XF2   TN    TP    sky130_fd_pr__cap_mim_m3_1 w=8.9  l=8.9                                               $ matches XF1
+XF1   TP    TN    sky130_fd_pr__cap_mim_m3_1 w=7.9  l=7.9                                               $ centres the extracted band at tt
+XF2   TN    TP    sky130_fd_pr__cap_mim_m3_1 w=7.9  l=7.9                                               $ matches XF1
 XFP   TP    VSS   sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2                                              $ 1.3 pF common-mode shunt
 XFN   TN    VSS   sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2                                              $ matches XFP
 

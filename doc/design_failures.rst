@@ -157,10 +157,10 @@ after the output stage's switches close.
 Magic lists every finger as a device, so the extracted core holds about 1,100
 transistors against 60 in the schematic, and the vco bench ran for more than
 30 minutes against 3. The macro's benches simulate a netlist in which parallel
-fingers with the same terminals and size are folded into one device with m, and
-their junction areas and perimeters are shared out so the totals stay as
-extracted (layout/merge_fingers.tcl, run by make netlist). Every extracted
-capacitor is kept.
+fingers with the same terminals and size are folded into one device with nf
+fingers, carrying their summed junction areas and perimeters
+(layout/merge_fingers.tcl, run by make netlist). Every extracted capacitor is
+kept. Item 22 makes the MOS capacitors an exception.
 
 15. Band moved down by the extracted capacitance
 ================================================
@@ -215,3 +215,80 @@ had too little gate drive to pass 20 uA, and the bench's current source drove
 the IBIAS pin up to about 4 V (standby bench, EN low, 4.06 V; vco bench, EN
 high, 3.82 V with the master at about 17.8 uA). The steering switches of the
 master and of the preset replica are now LVT devices.
+
+19. Tank wired through channel tracks
+=====================================
+
+The first drawn core routed every net through metal4 channels between rows of
+devices. Its resistive extraction gave 65 to 75 ohm across TP and TN at
+2.44 GHz with the pair off (Q about 1), because each side reached its
+capacitors through one metal3 link 0.6 um wide and 110 um long with single
+via3 cuts, and every TP capacitor sat left of the axis and every TN capacitor
+right of it. The capacitance-only extraction that the macro simulates showed
+10 kohm. The core is redrawn with TP and TN on metal5 straps over the MIM
+columns, each branch standing across the axis (saccade-tank design review,
+section 4, findings 16 to 19).
+
+20. Varactor well current through the supply spine
+===================================================
+
+The first RF layout placed the varactor rows under the coupling MIMs, with
+their gates stacked up to the bottom plates. via2 must stay 0.1 um from a MIM's
+plate, so the gates had to reach the plates at their edges, and the n-wells
+reached VDD only through metal1 spines at the columns' outer edges. At
+VTUNE 0.2 V most of the varactor current flows through the well to its taps,
+and it crossed those spines. The resistive extraction gave 0.97 to 1.31 kohm
+across the tank (core_rc bench, tt), and a scratch map of the power dissipated
+in each extracted resistor (one AC run, not kept in the project) put half of
+the loss on VDD. The varactor rows now stand in
+the gap between the columns, XVP and XVN rows alternating and overlapping on
+one n-well tap, so the well current of one side returns into the other
+through that tap. VDD then carries about 0.2% of the loss.
+
+21. Varactor gates fed at one end through single cuts
+=====================================================
+
+With the varactors in the gap the figure rose to 1.20 kohm at code 11 and
+VTUNE 1.6 V, where the gate path took the largest share. The generator
+contacts alternate fingers at alternate ends, and each row reached its plate
+through single via stacks. A poly strip at each end now joins the fingers
+with a contact on every finger that lacks one, each row is strapped on
+metal4 over its whole height and lands on its plate through a via3 array,
+and the VTUNE bars are tied every five stripes. The bank switches are drawn
+as 16 fingers of 10 um, whose bars are a quarter of the resistance, and the
+MIM top plates of each column are joined on metal4 under the strap. The
+figure rose to 1.61 kohm at tt (item 23).
+
+With the gates contacted at both ends, Magic extracts the gate poly between
+the two strips as wiring and attaches each finger's gate at one node of it,
+which is more than the distributed resistance of a finger fed from both
+ends. A per-finger estimate of the gate resistance added on top (80 ohm a
+finger) therefore counted it twice and was dropped.
+
+22. Folded varactors lossy in the kit's model
+=============================================
+
+Folded into one device of 1,260 um with nf = 420, the varactor of each side
+has a Q of 8.5 at 2.44 GHz and VTUNE 0.2 V in the kit's model, against 3,460
+for 420 devices of 3 um (m = 420), with the same capacitance within 3%
+(ngspice, tt, one device alone). The macro's benches therefore saw a lossy
+tank at low VTUNE that the layout does not have. layout/merge_fingers.tcl now
+folds MOS capacitors (drain on source) with m, whose mismatch no figure
+depends on.
+
+23. Capacitance network of the core short of 2.8 kohm
+=====================================================
+
+After four layouts the resistive extraction gives 1.42 to 1.77 kohm (1.61 kohm at tt) against the
+2.8 kohm that keeps the core under 10% of the tank's loss, worst at code 11
+and VTUNE 1.6 V. The devices alone take about 6.1 kohm there (the bank
+switches on, the 10 kohm gate-bias resistors and the detector), so the wiring
+would have to stay above 5.2 kohm. The loss map of the last layout (code 11,
+VTUNE 1.6 V, tt) puts 39% of the wiring's loss on TP and TN, about half of it
+in the strap near the pin and half in the gate poly of the pair and the
+followers, 34% on the varactor gates, which is the extracted poly of item 21,
+16% on the bank nodes and 8% on VTUNE. The row stays open in
+signoff/pending with its figure. Shorter varactor and pair fingers, both ends
+of the pair's gates strapped, and a coil landing wider than a point are the
+next steps.
+

@@ -439,3 +439,135 @@ listed in the following table with what was done.
        0.593 dB against 1 dB, with the bias fix of doc/design_failures.rst,
        item 18.
      - amplitude_mismatch and the spread goal (in CI).
+
+4. Review of the built specification
+=====================================
+
+The macro of 49448be, signed off on the capacitance-only extraction of its
+core, was reviewed again. Its core was read from the GDS and extracted with
+resistance, the whole macro was run at the crossed corners, and the benches
+were read for values carried between runs. The plan for the redrawn core
+(saccade-tank architecture, section 9) was then read by one further reviewer
+before it was built. The findings on the core's wiring, on the benches and on
+that plan are listed in the following table under the review's own numbers.
+Figures in the failing cases are from the core of 49448be at tt unless a
+corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A resistive extraction of the core, driven differentially at 2.44 GHz
+       with EN low and code 00, gave 65 to 75 ohm in parallel across TP and TN
+       (Q about 1), against 10.2 to 11.0 kohm on the capacitance-only
+       extraction. Each side reached its capacitors through one metal3 link
+       0.6 um wide and about 110 um long, with a single via3 at each end.
+     - The drawn core does not oscillate
+     - The core redrawn as an RF layout.
+     - The project row core_loss of the core's sign-off. Its figure
+       core_rc.rp_min_kohm is the capacitance network's parallel resistance
+       across TP and TN at 2.44 GHz on the resistive extraction, at codes 00
+       and 11 and VTUNE 0.2 and 1.6 V, and must be at least 2.8 kohm at every
+       corner.
+   * - 17
+     - By Grover's straight-strip formula the routes from the pins to the
+       capacitor groups carried 0.16 to 0.46 nH per side, about 1 nH around
+       the varactor loop. That lowers the frequency by 105 MHz or more against
+       30 MHz of margin at tt, and Magic extracts no inductance.
+     - Band may not be covered
+     - The core redrawn as an RF layout.
+     - The tuning row with the route inductance in the benches (see 25), and a
+       recorded tuning run without it.
+   * - 18
+     - Every TP capacitor sat left of the axis and every TN capacitor right of
+       it, so the fixed MIMs and the bank closed their differential current
+       through VSS and the switch-node tracks across 500 um. The varactor
+       halves were 454 um apart on a 0.8 um VTUNE track of about 27 ohm.
+     - Loss, inductance and imbalance
+     - The core redrawn as an RF layout.
+     - core_loss (see 16) and the picture of the layout.
+   * - 19
+     - XR1P and XR1N, which set most of the amplitude mismatch, were separate
+       blocks 176 um apart without dummies. The pair's centroids were 24.8 um
+       apart and not interdigitated. The core took 91,283 um2 with devices on
+       21% of it.
+     - Gradients in the amplitude error, area two to three times a compact
+       floorplan
+     - The core redrawn as an RF layout.
+     - amplitude_mismatch for the random part, and the core's area, printed by
+       its sign-off as vco_core.area_um2, against the plan's budget of
+       40,000 um2.
+   * - 22
+     - The ota and gm2_dc benches held ERRP and ERRN at a common mode given as
+       a straight line in the supply, fitted to earlier runs of the offset
+       bench, and only tt had been checked against the circuit. make signoff
+       on a fresh clone stopped at the model bench, because nothing built the
+       model.
+     - Rows judged at conditions the circuit may not have
+     - The ota, gm2_dc and integrator_step benches take the common mode from
+       the detector's ERRN in the same run, with TP and TN at VDD and VREF
+       through 1 kohm. ERRN does not depend on the amplitude and ERRP meets it
+       at the setpoint, so ERRN is the common mode. The ota bench reads the
+       drawn core's own detector (0.530, 0.447 and 0.611 V at tt, ss and ff),
+       and the other two place a schematic detector of their own (0.528,
+       0.444 and 0.609 V in the gm2_dc bench), against the line's 0.5300,
+       0.4445 and 0.6155 V.
+       The phase margin moves by less than 0.01 degree and the balanced Gm2
+       current by at most 0.012 mA. At ff, 1.62 V and 85 C the common mode is
+       0.475 V against the line's 0.4445 V, and the Gm2 slope there is
+       13.1 mS instead of 9.9 mS. make signoff builds the folded netlist and
+       the model first.
+     - integrator_stability and gm2_balance at every corner with the common
+       mode from the circuit, and make signoff's prerequisites.
+   * - 24
+     - At code 11 the devices alone (bank switches at their branch Q of 75,
+       the 5 kohm varactor gate-bias resistors, the detector's 47 kohm
+       common-mode resistors) give the capacitance network about 5.1 to
+       5.7 kohm. The plan's wiring budget of 0.2 ohm per side would then have
+       left 1.4 to 1.6 kohm.
+     - A layout built to the stated budget fails core_loss
+     - core_loss is the requirement and the wiring's share is derived from it,
+       about 0.05 ohm per side. The share is loss-weighted, the sum of each
+       segment's resistance times the square of its share of the side's
+       current.
+     - core_loss at codes 00 and 11, every corner.
+   * - 25
+     - Two side-by-side straps 200 um long and 20 um wide, 30 to 60 um apart,
+       carry opposite currents. Their self-inductance is 0.137 nH per side,
+       but the loop sees 2(L - M), 0.136 to 0.181 nH, and about a third of
+       that where the capacitors are spread along the strap. A bench built on
+       the self-inductance would centre the band 52 to 133 MHz below the
+       layout, more than one bank step.
+     - CI passes while the drawn band misses an edge
+     - The route inductance is loss-weighted, the sum of (L - M) over the
+       segments times the square of each segment's share of the current. It
+       is carried as coupled inductors (K = M/L) in benches/route.spice, which
+       the hookup includes, so every bench of the whole macro sees it.
+     - The tuning row with the route inductance, and a recorded tuning run
+       without it.
+   * - 26
+     - Magic extracts the wiring between device terminals but not the poly
+       over a gate. A 3 um varactor finger contacted at one end has about
+       320 ohm of gate resistance, so 420 fingers add about 0.76 ohm per side,
+       about 6 kohm across the pins at VTUNE 1.6 V. That is the whole wiring
+       budget, and the resistive check would not see it.
+     - core_loss can pass over budget
+     - Every finger is contacted at both ends through a poly strip with a
+       contact on each finger, and the n-well is tapped between every two
+       rows. With both ends strapped, Magic extracts the gate poly between the
+       strips as wiring and hangs each gate on one node of it, which is more
+       than the distributed resistance. A per-finger estimate added on top
+       counted it twice and was dropped (saccade-tank design failures,
+       item 21).
+     - core_loss on the resistive extraction.
+
+The redrawn core does not meet core_loss yet. After four layouts its resistive
+extraction gives 1.42 to 1.77 kohm (1.61 kohm at tt) against 2.8 kohm, so the row stands open in
+signoff/pending, and the loss is mapped in saccade-tank design failures,
+item 23.

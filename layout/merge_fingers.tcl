@@ -9,7 +9,8 @@
 # total width with nf fingers, carrying their summed junction areas and
 # perimeters. The kit's mismatch scales with the total gate area, as it does
 # for separate fingers; m would give every finger one shared draw of a single
-# finger's size. Every capacitor and every other element is copied unchanged.
+# finger's size. MOS capacitors are the exception, folded with m. Every
+# capacitor and every other element is copied unchanged.
 
 proc fail {message} {
     puts stderr "merge_fingers: $message"
@@ -111,6 +112,19 @@ foreach key $order {
     set totals {}
     foreach area {ad pd as ps} {
         lappend totals "$area=[format %.6g [dict get $group $area]]"
+    }
+    # MOS capacitors (drain on source) fold with m: the kit's model of one
+    # wide device with nf fingers has a Q near 8 at 2.44 GHz in depletion,
+    # against about 3,500 for the same fingers as separate devices.
+    if {$drain eq $source} {
+        set totals {}
+        foreach area {ad pd as ps} {
+            lappend totals "$area=[format %.6g [expr {[dict get $group $area] / $count}]]"
+        }
+        puts $output [format "%s %s %s %s %s %s %s w=%s l=%s m=%d" \
+            [dict get $group name] $drain $gate $source $bulk $model [join $totals] \
+            [format %.6g $width] $length $count]
+        continue
     }
     puts $output [format "%s %s %s %s %s %s %s w=%s l=%s nf=%d" \
         [dict get $group name] $drain $gate $source $bulk $model [join $totals] \

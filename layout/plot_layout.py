@@ -5,8 +5,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH  = 1600
-HEIGHT = 500
+WIDTH = 420
 
 
 def main(gds, png):
@@ -17,7 +16,8 @@ def main(gds, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
+    box = view.cellview(0).layout().top_cell().dbbox()
+    view.save_image(png, WIDTH, int(WIDTH * box.height() / box.width()))
 
 
 if __name__ == "__main__":

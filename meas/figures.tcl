@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# figures.tcl: vco, tuning and pushing figures
+# figures.tcl: vco, tuning, band and pushing figures
 # ------------------------------------------------------------------------------
 
 namespace eval meas {
@@ -500,6 +500,51 @@ proc meas::falling_range {volts frequencies} {
                           $f_max - [dict get $tuning band_high])}]
     dict create margin_mhz $margin fmin_mhz $f_min fmax_mhz $f_max \
         vmin [lindex $v $best_from] vmax [lindex $v $best_to]
+}
+
+# ------------------------------------------------------------------------------
+# Band bench
+# ------------------------------------------------------------------------------
+
+# Vectors as for the tuning bench. Returns a dict with cases (c0_0p2, c0_1p6,
+# c3_0p2 and c3_1p6 to the frequency in GHz at the end of that hold) and
+# cover_mhz, the margin of the range from code 3 at 1.6 V to code 0 at 0.2 V.
+proc meas::band_figures {vectors vdd} {
+    variable tuning
+
+    set t     [meas::nanoseconds [dict get $vectors time]]
+    set vd    [meas::difference [dict get $vectors v(tp)] [dict get $vectors v(tn)]]
+    set vtune [dict get $vectors v(vtune)]
+    set codes [meas::bank_codes $t [dict get $vectors v(b0)] [dict get $vectors v(b1)] $vdd]
+    set crossings [meas::rising_crossings $t $vd]
+
+    # frequency at the end of each hold
+    set found [dict create]
+    foreach hold [meas::tuning_holds $t $vtune $codes] {
+        set to    [expr {[dict get $hold to] - [dict get $tuning window_end]}]
+        set from  [expr {[dict get $hold to] - [dict get $tuning window_start]}]
+        set volts [meas::mean $t $vtune $from $to "hold tuning voltage"]
+        set name  "c[dict get $hold code]_[meas::voltage_label $volts]"
+        dict set found $name [meas::frequency $crossings $from $to]
+    }
+
+    set cases [dict create]
+    foreach name {c0_0p2 c0_1p6 c3_0p2 c3_1p6} {
+        if {![dict exists $found $name]} {
+            error "the record has no $name hold ([dict size $found] holds found)"
+        }
+        dict set cases $name [dict get $found $name]
+    }
+
+    # range ends
+    set highest [dict get $cases c0_0p2]
+    set lowest  [dict get $cases c3_1p6]
+    set cover nan
+    if {$highest ne "nan" && $lowest ne "nan"} {
+        set cover [expr {min([dict get $tuning band_low] - 1e3 * $lowest,
+                             1e3 * $highest - [dict get $tuning band_high])}]
+    }
+    dict create cases $cases cover_mhz $cover
 }
 
 # ------------------------------------------------------------------------------

@@ -80,6 +80,33 @@ proc tuning {name laws amplitudes args} {
     return $tuning_cache($name)
 }
 
+# A tuning case's record under the band bench's file name.
+proc band_folder {name laws amplitudes} {
+    global scratch
+    set folder [file join $scratch band-$name]
+    if {![file isdirectory $folder]} {
+        file mkdir $folder
+        file copy [file join [case_folder tuning $name $laws $amplitudes] tuning.raw] \
+            [file join $folder band.raw]
+    }
+    return $folder
+}
+
+# Vectors of a band case.
+proc band_vectors {name laws amplitudes} {
+    set raw [meas::read_raw [file join [band_folder $name $laws $amplitudes] band.raw]]
+    meas::pick $raw {time v(tp) v(tn) v(vtune) v(b0) v(b1)}
+}
+
+# Copy of a raw file as band.raw in a folder of its own.
+proc as_band {source name} {
+    global scratch
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    file copy -force $source [file join $folder band.raw]
+    return $folder
+}
+
 # Figures of a pushing case, computed once.
 proc pushing {name args} {
     global pushing_cache
@@ -423,6 +450,37 @@ test tuning-2.6 {only the falling part of a turning curve counts} -body {
 } -result {1 1}
 
 # ------------------------------------------------------------------------------
+# Band
+# ------------------------------------------------------------------------------
+
+test band-1.1 {hold frequencies at the ends of codes 0 and 3} -body {
+    set vectors [band_vectors best_first $laws_best_first $amplitudes_high_first]
+    set holds [dict get [meas::band_figures $vectors 1.8] cases]
+    set expected {c0_0p2 2.580 c0_1p6 2.350 c3_0p2 2.520 c3_1p6 2.370}
+    set worst 0.0
+    dict for {name frequency} $expected {
+        set worst [expr {max($worst, abs([dict get $holds $name] - $frequency))}]
+    }
+    list [dict keys $holds] [expr {$worst < 5e-4}]
+} -result {{c0_0p2 c0_1p6 c3_0p2 c3_1p6} 1}
+
+test band-1.2 {cover limited at the low band edge} -body {
+    set vectors [band_vectors best_first $laws_best_first $amplitudes_high_first]
+    dict get [meas::band_figures $vectors 1.8] cover_mhz
+} -match within -result {30.0 0.5}
+
+test band-1.3 {cover limited at the high band edge} -body {
+    set vectors [band_vectors best_last $laws_best_last $amplitudes_low_first]
+    dict get [meas::band_figures $vectors 1.8] cover_mhz
+} -match within -result {36.5 0.5}
+
+test band-1.4 {record without code 3 is an error} -body {
+    set vectors [band_vectors best_first $laws_best_first $amplitudes_high_first]
+    dict set vectors v(b1) [lmap value [dict get $vectors v(b1)] {expr {0.0}}]
+    meas::band_figures $vectors 1.8
+} -returnCodes error -match glob -result {*no c3_0p2 hold*}
+
+# ------------------------------------------------------------------------------
 # Pushing
 # ------------------------------------------------------------------------------
 
@@ -533,6 +591,7 @@ test raw-1.12 {ascii file with one point more than its header declares} -body {
 set vco_post     [file join $root meas vco_post.tcl]
 set tuning_post  [file join $root meas tuning_post.tcl]
 set pushing_post [file join $root meas pushing_post.tcl]
+set band_post    [file join $root meas band_post.tcl]
 
 test post-1.1 {vco post script prints every figure} -body {
     set run [support::run_post $vco_post [case_folder vco base]]
@@ -561,6 +620,15 @@ test post-1.4 {pushing post script} -body {
     set run [support::run_post $pushing_post [case_folder pushing rising]]
     list [dict get $run status] [expr {abs([dict get $run figures mhz_per_v] - 20.0) < 0.5}]
 } -result {0 1}
+
+test post-1.5 {band post script prints each case and the cover} -body {
+    set run [support::run_post $band_post \
+        [band_folder best_first $laws_best_first $amplitudes_high_first]]
+    set figures [dict get $run figures]
+    list [dict get $run status] [dict keys $figures] \
+        [expr {abs([dict get $figures cover_mhz] - 30.0) < 0.5}] \
+        [expr {abs([dict get $figures freq_c3_1p6_ghz] - 2.37) < 5e-4}]
+} -result {0 {freq_c0_0p2_ghz freq_c0_1p6_ghz freq_c3_0p2_ghz freq_c3_1p6_ghz cover_mhz} 1 1}
 
 test post-2.1 {vco post script fails on bad or missing files} -body {
     set folder [file join $scratch empty]
@@ -592,6 +660,27 @@ test post-2.4 {pushing post script fails on one point beyond its header} -body {
     set run [support::run_post $pushing_post $folder]
     list [expr {[dict get $run status] != 0}] [dict get $run error] [dict size [dict get $run figures]]
 } -match glob -result {1 {*32 data bytes beyond*} 0}
+
+test post-2.5 {band post script fails on bad, missing or incomplete records} -body {
+    set empty [file join $scratch empty]
+    file mkdir $empty
+    set vectors [band_vectors best_first $laws_best_first $amplitudes_high_first]
+    set names {time v(tp) v(tn) v(vtune) v(b0) v(b1)}
+    set columns [lmap name $names {dict get $vectors $name}]
+    lset columns end [lmap value [lindex $columns end] {expr {0.0}}]
+    set no_code3 [file join $scratch band_no_code3]
+    file mkdir $no_code3
+    support::write_raw [file join $no_code3 band.raw] $names $columns
+    set folders [list $empty $no_code3 \
+        [as_band [file join $cases garbled vco.raw] band_garbled] \
+        [as_band [file join $cases truncated vco.raw] band_truncated] \
+        [as_band [file join [case_folder vco base] vco.raw] band_vco]]
+    lmap folder $folders {
+        set run [support::run_post $band_post $folder]
+        list [expr {[dict get $run status] != 0}] [expr {[dict get $run error] ne ""}] \
+            [dict size [dict get $run figures]]
+    }
+} -result {{1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0}}
 
 cleanupTests
 file delete -force $temporary

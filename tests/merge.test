@@ -59,6 +59,14 @@ test fingers-kept {capacitors, resistors and the subcircuit lines are copied} -b
         [string match "*.subckt cell A B G VSS*" $text] [string match "*.ends cell*" $text]
 } -result {1 1 1 1}
 
+test fingers-capacitor {a MOS capacitor folds with m and per-finger areas} -body {
+    device [fold capacitor] 3
+} -result {X0 T G T VDD sky130_fd_pr__pfet_01v8 ad=0.5 pd=3.4 as=0.5 ps=3.4 w=3 l=0.15 m=4}
+
+test fingers-transistor {a transistor beside it still folds with nf} -body {
+    device [fold capacitor] 4
+} -result {X4 A G T VDD sky130_fd_pr__pfet_01v8 ad=2 pd=8 as=2 ps=8 w=4 l=0.15 nf=2}
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------

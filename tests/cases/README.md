@@ -8,3 +8,7 @@ file.
 
 The netlists in fingers/ are written by hand in the form that signoff extract
 writes, and feed the tests of layout/merge_fingers.tcl in tests/merge.test.
+
+The straps files in route/ are written by hand in the form that
+layout/vco_core.tcl writes, and feed the tests of layout/route_inductance.tcl
+in tests/route.test.
