@@ -235,15 +235,21 @@ set bank_width [expr {2 * [res_width $bias_res] + 10 * [res_width $bank_res] \
     + 2 * [dict get $geometry width] + 13 * 0.4 + 12.0}]
 set x [expr {-$bank_width / 2.0}]
 set bank_centres {}
-foreach {spec a b} [list \
-    $bias_res gp VSS $bank_res s1bp b1n $bank_res s1ap b1n $bank_res s0p b0n \
-    $bank_res VDD b0n $bank_res VSS b0n] {
-    set x [expr {$x + [res_width $spec] / 2.0}]
-    res_block bank $spec $x $bank_cy 0 $a $b up up
-    lappend bank_centres $x
-    set x [expr {$x + [res_width $spec] / 2.0 + 0.4}]
+
+# resistors side by side from x, each {spec end_a end_b}
+proc bank_resistors {x resistors} {
+    foreach {spec a b} $resistors {
+        set x [expr {$x + [res_width $spec] / 2.0}]
+        res_block bank $spec $x $::bank_cy 0 $a $b up up
+        lappend ::bank_centres $x
+        set x [expr {$x + [res_width $spec] / 2.0 + 0.4}]
+    }
+    return $x
 }
-set geometry [mos_geometry $inverter_w $inverter_l 1]
+
+set x [bank_resistors $x [list \
+    $bias_res gp VSS $bank_res s1bp b1n $bank_res s1ap b1n $bank_res s0p b0n \
+    $bank_res VDD b0n $bank_res VSS b0n]]
 set x [expr {$x + [dict get $geometry width] / 2.0}]
 small_mos bank nfet $inverter_w $inverter_l $x $bank_cy 0 B0 VSS b0n \
     {B0 up VSS up b0n up ring {VSS up}}
@@ -252,14 +258,9 @@ set x [expr {$x + [dict get $geometry width] / 2.0}]
 small_mos bank nfet $inverter_w $inverter_l $x $bank_cy 0 B1 VSS b1n \
     {B1 up VSS up b1n up ring {VSS up}}
 set x [expr {$x + [dict get $geometry width] / 2.0 + 0.4}]
-foreach {spec a b} [list \
+bank_resistors $x [list \
     $bank_res b1n VDD $bank_res b1n VSS $bank_res b0n s0n $bank_res b1n s1an \
-    $bank_res b1n s1bn $bias_res VSS gn] {
-    set x [expr {$x + [res_width $spec] / 2.0}]
-    res_block bank $spec $x $bank_cy 0 $a $b up up
-    lappend bank_centres $x
-    set x [expr {$x + [res_width $spec] / 2.0 + 0.4}]
-}
+    $bank_res b1n s1bn $bias_res VSS gn]
 set bank_top [expr {$bank_cy + $bank_height / 2.0}]
 
 set nets_b {
