@@ -8,7 +8,8 @@ and its replica measure the envelope, a two-stage Miller OTA integrates the erro
 onto the tail gate VCTRL, and a degenerated Gm2 cell feeds the same error straight
 into the tail current through a mirror of gain 27.5, so the detected amplitude also
 acts on the tank's loss at once. The pair, tail, varactors, bank and detector are
-drawn as one core, vco_core, by a Magic Tcl script, and the macro is signed off
+drawn as one core, vco_core, by a Magic Tcl script. Its tank is an RF layout, with
+TP and TN on metal5 straps over two columns of MIMs, and the macro is signed off
 on the core's extracted netlist.
 
 The macro has no logic. EN and B1:B0 are static pins and the enable sequence is
@@ -109,6 +110,7 @@ listed below.
 | resistance in parallel with the IBIAS source | 1 | MOhm |
 | source resistance of VREF, EN, B0, B1 and VTUNE | 1 | kOhm |
 | start-up kick into TP, 1 ns long, 5 ns after EN | 10 | uA |
+| tank strap between each coil end and its pin, coupled to the other side with k = 0.364 | 0.0101 | nH |
 
 The coil model in benches/coil.spice is two uncoupled 1 nH halves with 307 ohm
 across TP and TN. Its common-mode inductance (0.5 nH) is larger than a coupled
@@ -116,6 +118,25 @@ centre-tapped coil's, the worst case for the second-harmonic common mode that th
 detector reads. The tank's common-mode shunt capacitors keep that common mode
 small with this coil. ngspice starts the tank balanced, so the kick stands in for
 the noise that starts a real oscillator.
+
+Magic extracts no inductance, so the inductance of the core's metal5 straps is
+estimated from the drawn layout and carried in benches/route.spice, which the
+hookup includes between the coil and the pins. Each branch of the tank draws a
+share of its side's current from the pin down the strap to where it stands.
+Two branches share the strap down to the nearer one, so a side sees
+
+    L = sum over i, j of s_i s_j L_strip(min(l_i, l_j))
+
+where s_i is branch i's share of the side's capacitance and l_i its distance
+from the pin, and M is the same sum over the mutual inductance to the other
+side's strap. L_strip is Grover's self-inductance of a straight strip,
+0.2 l (ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l) nH with l in mm, and the
+mutual inductance is Grover's for two parallel filaments at the straps' pitch.
+The straps are 51.1 um wide at a pitch of 52.7 um, and the branches stand 14
+to 171 um below the pins. The differential loop adds 2 (L - M) = 0.0129 nH to
+the coil's 2 nH. layout/route_inductance.tcl writes the file from the strap
+geometry that layout/vco_core.tcl records (`make route`), and .ci/run checks
+that the committed file matches the layout.
 
 ## 3. Normal operation
 
