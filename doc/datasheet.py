@@ -537,7 +537,9 @@ error straight into the tail current through a mirror of gain 27.5, so the
 detected amplitude also acts on the tank's loss at once.
 
 The pair, tail, varactors, bank and detector are drawn as one core, vco_core,
-and every bench of the whole macro simulates the core from its extracted layout. The
+whose tank is an RF layout with TP and TN on metal5 straps. Every bench of the
+whole macro simulates the core from its capacitance-only extracted layout, with
+the straps' estimated inductance in the hookup. The
 integrator, the Gm2 cell and the bias block are schematics with junction areas
 and wire-load estimates. The macro has no logic. EN and B1:B0 are static pins
 and the enable sequence is analog, so there is no RTL, Icarus bench or OpenROAD
@@ -687,7 +689,9 @@ def loop_section(folder, sweep, sweep_path):
         paragraph(f"The F sweep in {relative(sweep_path)} is listed below. Rows marked "
                   "transistors come from the whole macro with vco_core extracted and the "
                   "integrator, gm2_cell and bias as schematics, and rows marked model come "
-                  "from the Verilog-A model. The run column names each row's run."),
+                  "from the Verilog-A model. The run column names each row's run. The "
+                  "sweep was run at 72df578 on the core drawn before its RF redraw, with "
+                  "C_int at 1.27 pF, and has not been rerun since."),
         table(["Corner", "Source", "Ratio", "F", "Settling (ns)", "Overshoot (%)",
                "Gm2 current (mA)", "Run"], body),
     ]

@@ -17,7 +17,9 @@ error straight into the tail current through a mirror of gain 27.5, so the
 detected amplitude also acts on the tank's loss at once.
 
 The pair, tail, varactors, bank and detector are drawn as one core, vco_core,
-and every bench of the whole macro simulates the core from its extracted layout. The
+whose tank is an RF layout with TP and TN on metal5 straps. Every bench of the
+whole macro simulates the core from its capacitance-only extracted layout, with
+the straps' estimated inductance in the hookup. The
 integrator, the Gm2 cell and the bias block are schematics with junction areas
 and wire-load estimates. The macro has no logic. EN and B1:B0 are static pins
 and the enable sequence is analog, so there is no RTL, Icarus bench or OpenROAD
@@ -88,31 +90,31 @@ Min and max are the least and greatest value over the corners at which a row run
 and typ is its value at tt. The source names the bench and its run, and the netlist
 column is read from that run's own deck and cells.
 
-| Row                    | Parameter                                                                       | Limit          | Min    | Typ                         | Max    | Unit  | Source                      | Netlist                                                                                                      | Status        |
-|------------------------|---------------------------------------------------------------------------------|----------------|--------|-----------------------------|--------|-------|-----------------------------|--------------------------------------------------------------------------------------------------------------|---------------|
-| `oscillation_tt`       | Frequency of the whole macro, nominal bank code and tuning voltage              | 2.4 to 2.4835  |        | 2.4363                      |        | GHz   | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met           |
-| `amplitude_tt`         | Amplitude against the 0.6 V setpoint, typical                                   | -1 to 1        |        | 0.111                       |        | dB    | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met           |
-| `amplitude`            | Amplitude against the 0.6 V setpoint, nominal bank code                         | -1 to 1        | -0.148 | 0.111                       | 0.251  | dB    | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met           |
-| `amplitude_codes`      | Amplitude against the 0.6 V setpoint, every bank code at both tuning ends       | -1 to 1        | -0.159 | 0.147 to 0.164              | 0.375  | dB    | tuning bench, sign-off run  | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met           |
-| `amplitude_high`       | Highest amplitude over corners, nominal code (for the spread goal)              | at most 1      | -0.148 | 0.111                       | 0.251  | dB    | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met (stretch) |
-| `amplitude_low`        | Lowest amplitude over corners, nominal code (for the spread goal)               | at least -1    | -0.148 | 0.111                       | 0.251  | dB    | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met (stretch) |
-| `amplitude_codes_high` | Highest amplitude over corners and bank codes (for the spread goal)             | at most 1      | -0.159 | 0.147 to 0.164              | 0.375  | dB    | tuning bench, sign-off run  | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met (stretch) |
-| `amplitude_codes_low`  | Lowest amplitude over corners and bank codes (for the spread goal)              | at least -1    | -0.159 | 0.147 to 0.164              | 0.375  | dB    | tuning bench, sign-off run  | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met (stretch) |
-| `amplitude_mismatch`   | Amplitude error of detector, replica and integrator offset, one sigma           | at most 0.3333 |        | 0.108 (sigma of 30 samples) |        | dB    | offset bench, sign-off run  | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met           |
-| `tuning`               | Margin by which the best bank code covers 2.400 to 2.4835 GHz over 0.2 to 1.6 V | at least 0     | 30.4   | 30.4                        | 56.2   | MHz   | tuning bench, sign-off run  | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met           |
-| `settling`             | Settling to 2% of the 10% reference step                                        | at most 250    | 21.8   | 32.3                        | 40.1   | ns    | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met           |
-| `overshoot`            | Overshoot after the 10% reference step, share of the step                       | at most 20     | 4.2076 | 7.4485                      | 14.0   | %     | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met           |
-| `settling_fast`        | Settling to 2% of the reference step (stretch)                                  | at most 100    | 21.8   | 32.3                        | 40.1   | ns    | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met (stretch) |
-| `startup`              | Enable to within 5% of the final amplitude                                      | at most 400    | 107.5  | 107.5                       | 108.1  | ns    | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met           |
-| `integrator_stability` | Phase margin of the integrator's OTA, fed back and loaded as in the macro       | at least 45    | 48.4   | 55.0                        | 61.2   | deg   | ota bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met           |
-| `hd3`                  | Third harmonic of the differential tank voltage                                 | at most -30    | -41.5  | -39.4                       | -39.4  | dBc   | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met           |
-| `supply_current`       | Supply current of the whole macro, regulated                                    | at most 7      |        | 3.9482                      |        | mA    | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met           |
-| `pushing`              | Frequency pushing, magnitude (stretch)                                          | at most 30     |        | 26.7                        |        | MHz/V | pushing bench, sign-off run | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met (stretch) |
-| `model_agreement`      | Model 2% settling time against the transistors', magnitude of the error         | at most 20     |        | 5.5223                      |        | %     | model bench, sign-off run   | vco_core extracted, with bias, gm2_cell and integrator as schematics, and the Verilog-A model fitted to them | met           |
-| `varactor_stress`      | Peak gate-to-channel voltage of any varactor over the tuning run                | at most 1.95   | 1.8877 | 1.8877                      | 1.8982 | V     | tuning bench, sign-off run  | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met           |
-| `gm2_balance`          | Balanced Gm2 output into SRC, at most half the pair current                     | at most 1.75   | 0.786  | 1.0025                      | 1.2682 | mA    | gm2_dc bench, sign-off run  | bias and gm2_cell as schematics                                                                              | met           |
-| `standby_current`      | Supply current of the whole macro with EN low, bank code 01                     | at most 60     | 25.6   | 32.9                        | 42.4   | uA    | standby bench, sign-off run | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met           |
-| `loss_control_weight`  | Loop gain F of the Gm2 path alone, K k a N Gm2, fitted by the model bench       | at least 0.7   | 0.900  | 1.0242                      | 1.0242 |       | model bench, sign-off run   | vco_core extracted, with bias, gm2_cell and integrator as schematics, and the Verilog-A model fitted to them | met           |
+| Row                    | Parameter                                                                       | Limit          | Min    | Typ                         | Max    | Unit  | Source                      | Netlist                                                                                                      | Status           |
+|------------------------|---------------------------------------------------------------------------------|----------------|--------|-----------------------------|--------|-------|-----------------------------|--------------------------------------------------------------------------------------------------------------|------------------|
+| `oscillation_tt`       | Frequency of the whole macro, nominal bank code and tuning voltage              | 2.4 to 2.4835  |        | 2.4225                      |        | GHz   | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met              |
+| `amplitude_tt`         | Amplitude against the 0.6 V setpoint, typical                                   | -1 to 1        |        | 0.074                       |        | dB    | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met              |
+| `amplitude`            | Amplitude against the 0.6 V setpoint, nominal bank code                         | -1 to 1        | -0.163 | 0.074                       | 0.205  | dB    | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met              |
+| `amplitude_codes`      | Amplitude against the 0.6 V setpoint, every bank code at both tuning ends       | -1 to 1        | -0.163 | 0.118 to 0.141              | 0.342  | dB    | tuning bench, sign-off run  | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met              |
+| `amplitude_high`       | Highest amplitude over corners, nominal code (for the spread goal)              | at most 1      | -0.163 | 0.074                       | 0.205  | dB    | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met (stretch)    |
+| `amplitude_low`        | Lowest amplitude over corners, nominal code (for the spread goal)               | at least -1    | -0.163 | 0.074                       | 0.205  | dB    | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met (stretch)    |
+| `amplitude_codes_high` | Highest amplitude over corners and bank codes (for the spread goal)             | at most 1      | -0.163 | 0.118 to 0.141              | 0.342  | dB    | tuning bench, sign-off run  | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met (stretch)    |
+| `amplitude_codes_low`  | Lowest amplitude over corners and bank codes (for the spread goal)              | at least -1    | -0.163 | 0.118 to 0.141              | 0.342  | dB    | tuning bench, sign-off run  | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met (stretch)    |
+| `amplitude_mismatch`   | Amplitude error of detector, replica and integrator offset, one sigma           | at most 0.3333 |        | 0.075 (sigma of 30 samples) |        | dB    | offset bench, sign-off run  | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met              |
+| `tuning`               | Margin by which the best bank code covers 2.400 to 2.4835 GHz over 0.2 to 1.6 V | at least 0     | 19.8   | 38.9                        | 48.1   | MHz   | tuning bench, sign-off run  | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met              |
+| `settling`             | Settling to 2% of the 10% reference step                                        | at most 250    | 28.6   | 32.2                        | 49.9   | ns    | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met              |
+| `overshoot`            | Overshoot after the 10% reference step, share of the step                       | at most 20     | 1.9243 | 7.5089                      | 16.0   | %     | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met              |
+| `settling_fast`        | Settling to 2% of the reference step (stretch)                                  | at most 100    | 28.6   | 32.2                        | 49.9   | ns    | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met (stretch)    |
+| `startup`              | Enable to within 5% of the final amplitude                                      | at most 400    | 107.2  | 107.2                       | 107.8  | ns    | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met              |
+| `integrator_stability` | Phase margin of the integrator's OTA, fed back and loaded as in the macro       | at least 45    | 52.3   | 58.7                        | 64.7   | deg   | ota bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met              |
+| `hd3`                  | Third harmonic of the differential tank voltage                                 | at most -30    | -42.2  | -40.6                       | -40.6  | dBc   | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met              |
+| `supply_current`       | Supply current of the whole macro, regulated                                    | at most 7      |        | 3.7506                      |        | mA    | vco bench, sign-off run     | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met              |
+| `pushing`              | Frequency pushing, magnitude (stretch)                                          | at most 30     |        | 46.5                        |        | MHz/V | pushing bench, sign-off run | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | missed (stretch) |
+| `model_agreement`      | Model 2% settling time against the transistors', magnitude of the error         | at most 20     |        | 2.7327                      |        | %     | model bench, sign-off run   | vco_core extracted, with bias, gm2_cell and integrator as schematics, and the Verilog-A model fitted to them | met              |
+| `varactor_stress`      | Peak gate-to-channel voltage of any varactor over the tuning run                | at most 1.95   | 1.8830 | 1.8867                      | 1.8963 | V     | tuning bench, sign-off run  | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met              |
+| `gm2_balance`          | Balanced Gm2 output into SRC, at most half the pair current                     | at most 1.75   | 0.786  | 1.0037                      | 1.2794 | mA    | gm2_dc bench, sign-off run  | bias and gm2_cell as schematics                                                                              | met              |
+| `standby_current`      | Supply current of the whole macro with EN low, bank code 01                     | at most 60     | 25.4   | 32.6                        | 42.0   | uA    | standby bench, sign-off run | vco_core extracted, with bias, gm2_cell and integrator as schematics                                         | met              |
+| `loss_control_weight`  | Loop gain F of the Gm2 path alone, K k a N Gm2, fitted by the model bench       | at least 0.7   | 0.963  | 1.0817                      | 1.1152 |       | model bench, sign-off run   | vco_core extracted, with bias, gm2_cell and integrator as schematics, and the Verilog-A model fitted to them | met              |
 
 Every run is of signoff/saccade_tank.toml, and its rows were matched to that file.
 The runs are in the following folders.
@@ -133,17 +135,18 @@ at the same corner.
 
 | Factor | Meaning                            | Value (ss / tt / ff)  | Unit  | Source                     |
 |--------|------------------------------------|-----------------------|-------|----------------------------|
-| K      | tank amplitude per tail current    | 189.6 / 196.5 / 200.4 | mV/mA | tail fit, oscillating core |
-| k      | detector gain dVENV/dA             | 0.372 / 0.360 / 0.349 | V/V   | oscillating core           |
-| a      | error network gain into ERRP-ERRN  | 0.456 / 0.459 / 0.457 | V/V   | oscillating core           |
-| N Gm2  | slope of the Gm2 output at balance | 31.7 / 31.6 / 28.2    | mS    | Gm2 fit                    |
-| F      | loop gain of the Gm2 path alone    | 1.020 / 1.024 / 0.900 |       | K k a N Gm2                |
-| w_I    | integrating loop's gain            | 224 / 198 / 181       | 1/us  | K k a gm_t Gm1/C_int       |
+| K      | tank amplitude per tail current    | 206.9 / 209.1 / 207.7 | mV/mA | tail fit, oscillating core |
+| k      | detector gain dVENV/dA             | 0.374 / 0.361 / 0.350 | V/V   | oscillating core           |
+| a      | error network gain into ERRP-ERRN  | 0.454 / 0.456 / 0.457 | V/V   | oscillating core           |
+| N Gm2  | slope of the Gm2 output at balance | 31.8 / 31.4 / 29.0    | mS    | Gm2 fit                    |
+| F      | loop gain of the Gm2 path alone    | 1.115 / 1.082 / 0.963 |       | K k a N Gm2                |
+| w_I    | integrating loop's gain            | 206 / 180 / 163       | 1/us  | K k a gm_t Gm1/C_int       |
 
 The F sweep in doc/sweep_f.csv is listed below. Rows marked transistors come from
 the whole macro with vco_core extracted and the integrator, gm2_cell and bias as
 schematics, and rows marked model come from the Verilog-A model. The run column
-names each row's run.
+names each row's run. The sweep was run at 72df578 on the core drawn before its RF
+redraw, with C_int at 1.27 pF, and has not been rerun since.
 
 | Corner | Source      | Ratio  | F     | Settling (ns) | Overshoot (%) | Gm2 current (mA) | Run                                                  |
 |--------|-------------|--------|-------|---------------|---------------|------------------|------------------------------------------------------|
@@ -212,9 +215,9 @@ that flow while the macro is disabled.
 
 | Corner | EN high (mA) | EN low (uA) | Out of VREF (uA) | Dividers and leakage (uA) | Into IBIAS (uA) | IBIAS pin (V) |
 |--------|--------------|-------------|------------------|---------------------------|-----------------|---------------|
-| ss     | 3.98         | 25.6        | 3.5              | 22.1                      | 20.8            | 0.86          |
-| tt     | 3.95         | 32.9        | 6.6              | 26.3                      | 21.0            | 0.78          |
-| ff     | 3.99         | 42.4        | 10.5             | 31.9                      | 21.2            | 0.74          |
+| ss     | 3.66         | 25.4        | 3.5              | 21.9                      | 20.8            | 0.86          |
+| tt     | 3.75         | 32.6        | 6.6              | 26.0                      | 21.0            | 0.78          |
+| ff     | 3.85         | 42.0        | 10.4             | 31.6                      | 21.2            | 0.74          |
 
 While EN is low the tail is cut and NBIAS is held at VSS, so every current sink of
 the detector, the integrator and the Gm2 cell is off. Three currents remain.
@@ -222,7 +225,7 @@ the detector, the integrator and the Gm2 cell is off. Three currents remain.
 - Each bank bit has a divider of two 100 kOhm resistors from VDD to VSS. An off bit
   draws about VDD/200 kOhm through it, and an on bit, whose NMOS pulls the midpoint
   to VSS, about VDD/100 kOhm, so the standby current depends on the code. At code 01
-  the midpoints sit at 0.031 / 0.034 / 0.039 V (bit 0) and 0.810 / 0.900 / 0.990 V
+  the midpoints sit at 0.030 / 0.034 / 0.039 V (bit 0) and 0.810 / 0.900 / 0.990 V
   (bit 1) at ss / tt / ff.
 - The peak followers and the replica still conduct, because TP and TN sit at VDD.
   With the network's switch open, their current flows through the error network and
@@ -231,7 +234,7 @@ the detector, the integrator and the Gm2 cell is off. Three currents remain.
   preset voltage. This current is not part of the supply current.
 
 The remainder after the VREF current is the dividers' share, and leakage is within
-it. EN stays under 0.3 uV in every run.
+it. EN stays under 0.7 uV in every run.
 
 ## 7. Plots
 
