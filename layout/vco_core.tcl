@@ -63,7 +63,7 @@ set filter_mim            {11.5 11.5  1}     ;# XCF
 # TP is drawn left of the axis x = 0 and TN mirrors it. Each side's MIMs stand
 # in one column whose bottom plates face the axis, under a metal5 strap that
 # runs from the coil pin on the top edge to the column's foot. The devices
-# that join the two sides (pair, fixed MIMs, bank switches) sit in the gap
+# that join the two sides (varactors, pair, fixed MIMs, bank switches) sit in the gap
 # between the columns, so each branch closes across the axis where it stands.
 
 set gap        18.8      ;# axis to the columns' bottom plates
@@ -93,7 +93,6 @@ proc column_mim {spec sign cy} {
     } else {
         via4_array [expr {$cx - $inner}] $ya [expr {$cx + $outer}] $yb
     }
-    list [expr {$cy - $l / 2.0 - 0.2}] [expr {$cy + $l / 2.0 + 0.2}]
 }
 
 # Lane from a point down to the channel under the tank
@@ -214,7 +213,6 @@ set x_right [expr {$x + [dict get $geometry width] / 2.0}]
 set x [expr {max(-$x_left, $x_right) + $spacing + [res_width $cm_res] / 2.0}]
 res_block detector $cm_res -$x $detector_cy 0 CM TP down up
 res_block detector $cm_res $x $detector_cy 1 CM TN down up
-set detector_edge [expr {$x + [res_width $cm_res] / 2.0}]
 set detector_top [expr {$detector_cy + $detector_height / 2.0}]
 
 set nets_c {NBIAS 0.6 TP 0.8 TN 0.8 VDD 1.0 VSS 1.0}
