@@ -11,7 +11,7 @@
 * at some cost in span.
 XCP   TP    gp    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3                                              $ 5.5 pF, 3x the varactor maximum
 XCN   TN    gn    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3                                              $ matches XCP
-XRP   gp    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20.4                                         $ 10 kohm, light on the tank, 75 ns with the gate
+XRP   gp    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20.4                                         $ 10 kohm, light on the tank, about 70 ns with the gate
 XRN   gn    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20.4                                         $ matches XRP
 XVP   VTUNE gp    VTUNE VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=420 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ 300 fF span per code or more
 XVN   VTUNE gn    VTUNE VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=420 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ matches XVP

@@ -293,17 +293,17 @@ of the pair's gates strapped, and a coil landing wider than a point are the
 next steps.
 
 
-24. Overshoot over 20% at ss once the varactors kept their Q
-============================================================
+24. Overshoot over 20% at ss on the redrawn core
+=================================================
 
-With the varactors folded with m (item 22) the tank's loss at low VTUNE fell,
-the amplitude's gain against the tail current rose from 196 to 209 mV/mA at tt,
-and the loop ran faster. The first sign-off run of the redrawn core overshot by
-20.5% at ss after the reference step, against the row's 20%. A run of the vco
-bench at ss with C_int of 1.27, 1.42 and 1.59 pF gave 20.5, 16.0 and 12.1%, with
-settling falling from 51.7 to 48.6 ns. C_int is now 1.42 pF, which gives 16.0%
-at ss in the sign-off run. At ss with res and cap low, a crossed corner, it
-still overshoots by 21.5%, which is listed in signoff/pending. 1.59 pF would
-cover that corner, but it is the value that an earlier rebalance dropped
-because F = 0 then settled faster than the nominal F (item 17), and the F
-sweep has not been rerun on the redrawn core.
+On the redrawn core, with the varactors folded with m (item 22), the
+amplitude's gain against the tail current is 209 mV/mA at tt against 196 mV/mA
+on the earlier core, and the loop runs faster. The first sign-off run of the
+redrawn core overshot by 20.5% at ss after the reference step, against the
+row's 20%. A run of the vco bench at ss with C_int of 1.27, 1.42 and 1.59 pF
+gave 20.5, 16.0 and 12.1%, with settling falling from 51.7 to 48.6 ns. C_int is
+now 1.42 pF, which gives 16.0% at ss in the sign-off run. At ss with res and
+cap low, a crossed corner, it still overshoots by 21.5%, which is listed in
+signoff/pending. 1.59 pF was not run at that corner. It is the value that the
+earlier rebalance dropped because it damped the F = 0 loop (saccade-tank design
+review, section 3), and the F sweep has not been rerun on the redrawn core.

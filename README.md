@@ -403,7 +403,9 @@ bench times, from .ci/bench_times.tcl, are listed below. Each bench's time
 limit in signoff/saccade_tank.toml is at least twice its longest run, because
 two sign-off runs sharing these 8 cores took more than twice as long and timed
 out at tighter limits. The core's two benches run in about a minute a corner on
-the resistive extraction, and get 10 minutes each.
+the resistive extraction, and get 10 minutes each. A second run on a clean clone of 31bd82f,
+whose sources differ only in documents and two unused lines of the layout
+script, gave the same figures in 1158 s.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
