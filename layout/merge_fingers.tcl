@@ -109,26 +109,22 @@ foreach key $order {
     lassign $key drain gate source bulk model width length
     set group [dict get $groups $key]
     set count [dict get $group count]
-    set totals {}
-    foreach area {ad pd as ps} {
-        lappend totals "$area=[format %.6g [dict get $group $area]]"
-    }
     # MOS capacitors (drain on source) fold with m: the kit's model of one
     # wide device with nf fingers has a Q near 8 at 2.44 GHz in depletion,
     # against about 3,500 for the same fingers as separate devices.
-    if {$drain eq $source} {
-        set totals {}
-        foreach area {ad pd as ps} {
-            lappend totals "$area=[format %.6g [expr {[dict get $group $area] / $count}]]"
-        }
-        puts $output [format "%s %s %s %s %s %s %s w=%s l=%s m=%d" \
-            [dict get $group name] $drain $gate $source $bulk $model [join $totals] \
-            [format %.6g $width] $length $count]
-        continue
+    set capacitor [expr {$drain eq $source}]
+    set share [expr {$capacitor ? $count : 1}]
+    set totals {}
+    foreach area {ad pd as ps} {
+        lappend totals "$area=[format %.6g [expr {[dict get $group $area] / $share}]]"
     }
-    puts $output [format "%s %s %s %s %s %s %s w=%s l=%s nf=%d" \
-        [dict get $group name] $drain $gate $source $bulk $model [join $totals] \
-        [format %.6g [expr {$width * $count}]] $length $count]
+    if {$capacitor} {
+        set size "w=[format %.6g $width] l=$length m=$count"
+    } else {
+        set size "w=[format %.6g [expr {$width * $count}]] l=$length nf=$count"
+    }
+    puts $output [format "%s %s %s %s %s %s %s %s" \
+        [dict get $group name] $drain $gate $source $bulk $model [join $totals] $size]
 }
 foreach line $body {
     puts $output $line

@@ -5,9 +5,15 @@
 
 proc grid {value} {format %.3f [expr {round($value * 200.0) / 200.0}]}
 
+# Corners may come in either order.
 proc rect {layer x0 y0 x1 y1} {
-    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+    corners $x0 $y0 $x1 $y1
     paint $layer
+}
+
+proc corners {x0 y0 x1 y1} {
+    box values [grid [expr {min($x0, $x1)}]]um [grid [expr {min($y0, $y1)}]]um \
+        [grid [expr {max($x0, $x1)}]]um [grid [expr {max($y0, $y1)}]]um
 }
 
 proc centred {x y size} {
@@ -620,7 +626,7 @@ proc mim_pitch {spec} {expr {[lindex $spec 0] + 4.0}}
 
 # Via array over a rectangle, with the enclosing metals
 proc via_area {n x0 y0 x1 y1} {
-    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+    corners $x0 $y0 $x1 $y1
     sky130::via${n}_draw
 }
 
@@ -628,11 +634,7 @@ proc via_area {n x0 y0 x1 y1} {
 proc via_stack {x y from to} {
     if {$from < 3 && $to > 3} {centred $x $y 0.5; paint m3}
     for {set n $from} {$n < $to} {incr n} {
-        if {$n == 4} {
-            centred $x $y 1.18
-        } else {
-            centred $x $y [lindex {0 0.26 0.28 0.32} $n]
-        }
+        centred $x $y [lindex {0 0.26 0.28 0.32 1.18} $n]
         sky130::via${n}_draw
     }
 }
@@ -675,8 +677,7 @@ proc gate_bars {cx cy w l nf runs} {
             if {$l < 0.26 && $nf > 1} {
                 set ya [expr {$cy + $s * ($h + 0.08)}]
                 set yb [expr {$cy + $s * ($h + 0.23)}]
-                rect poly [expr {$x0 - 0.075}] [expr {min($ya, $yb)}] \
-                    [expr {$x1 + 0.075}] [expr {max($ya, $yb)}]
+                rect poly [expr {$x0 - 0.075}] $ya [expr {$x1 + 0.075}] $yb
             }
             set y [expr {$cy + $s * ($h + 0.29)}]
             set pad [expr {$first == $last ? 0.18 : 0.145}]
@@ -694,8 +695,8 @@ proc dummy_tie {cx cy w l nf k s} {
     set h [expr {$w / 2.0}]
     rect m1 [expr {$xa - 0.115}] [expr {$cy + $s * ($h - 0.4)}] [expr {$xb + 0.115}] [expr {$cy + $s * $h}]
     set xo [expr {$k == 0 ? $xa : $xb}]
-    rect m1 [expr {min($xo, $xf) - 0.145}] [expr {min($cy + $s * ($h - 0.4), $cy + $s * ($h + 0.42))}] \
-        [expr {max($xo, $xf) + 0.145}] [expr {max($cy + $s * ($h - 0.4), $cy + $s * ($h + 0.42))}]
+    rect m1 [expr {min($xo, $xf) - 0.145}] [expr {$cy + $s * ($h - 0.4)}] \
+        [expr {max($xo, $xf) + 0.145}] [expr {$cy + $s * ($h + 0.42)}]
 }
 
 # Even stripes on the upper metal2 bar, odd ones on the lower; the outer
@@ -717,6 +718,8 @@ proc two_bar_mos {type w l nf cx cy runs {skip {}}} {
 
 # Separate via4 cuts over a rectangle, on a 1.6 um pitch
 proc via4_array {x0 y0 x1 y1} {
+    lassign [list [expr {min($x0, $x1)}] [expr {max($x0, $x1)}]] x0 x1
+    lassign [list [expr {min($y0, $y1)}] [expr {max($y0, $y1)}]] y0 y1
     set columns [expr {max(1, int(floor(($x1 - $x0 - 1.18) / 1.6)) + 1)}]
     set rows [expr {max(1, int(floor(($y1 - $y0 - 1.18) / 1.6)) + 1)}]
     set xs [expr {($x0 + $x1) / 2.0 - ($columns - 1) * 0.8}]
@@ -737,15 +740,9 @@ proc gate_contacts {cx cy w nf} {
     set x0 [expr {[finger_x $cx 0.15 $nf 0] - 0.165}]
     set x1 [expr {[finger_x $cx 0.15 $nf [expr {$nf - 1}]] + 0.165}]
     foreach s {1 -1} {
-        set ya [expr {$cy + $s * ($h + 0.08)}]
-        set yb [expr {$cy + $s * ($h + 0.485)}]
-        rect poly $x0 [expr {min($ya, $yb)}] $x1 [expr {max($ya, $yb)}]
-        set ya [expr {$cy + $s * ($h + 0.235)}]
-        set yb [expr {$cy + $s * ($h + 0.405)}]
-        rect li $x0 [expr {min($ya, $yb)}] $x1 [expr {max($ya, $yb)}]
-        set ya [expr {$cy + $s * ($h + 0.16)}]
-        set yb [expr {$cy + $s * ($h + 0.46)}]
-        rect m1 $x0 [expr {min($ya, $yb)}] $x1 [expr {max($ya, $yb)}]
+        rect poly $x0 [expr {$cy + $s * ($h + 0.08)}] $x1 [expr {$cy + $s * ($h + 0.485)}]
+        rect li $x0 [expr {$cy + $s * ($h + 0.235)}] $x1 [expr {$cy + $s * ($h + 0.405)}]
+        rect m1 $x0 [expr {$cy + $s * ($h + 0.16)}] $x1 [expr {$cy + $s * ($h + 0.46)}]
         for {set k 0} {$k < $nf} {incr k} {
             # the generator contacts even fingers at the bottom, odd ones at the top
             if {($k % 2 == 0) == ($s < 0)} continue

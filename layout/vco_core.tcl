@@ -325,8 +325,8 @@ for {set i 1} {$i < [llength $plates]} {incr i} {
     set inner [expr {$gap + 1.855}]
     set outer_edge [expr {$gap + min($w1, $w2) + 1.465}]
     foreach sign {-1 1} {
-        rect m4 [expr {min($sign * $inner, $sign * $outer_edge)}] [expr {$y1 + $l1 / 2.0 - 0.3}] \
-            [expr {max($sign * $inner, $sign * $outer_edge)}] [expr {$y2 - $l2 / 2.0 + 0.3}]
+        rect m4 [expr {$sign * $inner}] [expr {$y1 + $l1 / 2.0 - 0.3}] \
+            [expr {$sign * $outer_edge}] [expr {$y2 - $l2 / 2.0 + 0.3}]
     }
 }
 
@@ -392,9 +392,8 @@ for {set i 0} {$i < 2 * $varactor_rows} {incr i} {
     rect m4 $xa [expr {$cy - 2.12}] $xb [expr {$cy + 2.12}]
     set xi [expr {$sign * ($gap - 3.4)}]
     set xo [expr {$sign * ($gap - 0.7)}]
-    via_area 3 [expr {min($xi, $xo)}] [expr {$cy - 1.9}] [expr {max($xi, $xo)}] [expr {$cy + 1.9}]
-    rect m3 [expr {min($xi, $sign * ($gap + 0.5))}] [expr {$cy - 1.95}] \
-        [expr {max($xi, $sign * ($gap + 0.5))}] [expr {$cy + 1.95}]
+    via_area 3 $xi [expr {$cy - 1.9}] $xo [expr {$cy + 1.9}]
+    rect m3 $xi [expr {$cy - 1.95}] [expr {$sign * ($gap + 0.5)}] [expr {$cy + 1.95}]
 }
 set array_top [expr {[lindex $varactor_y 0] + 2.5}]
 set array_bottom [expr {[lindex $varactor_y end] - 2.5}]
@@ -438,14 +437,13 @@ foreach {sign shift} {-1 1.7 1 -1.7} {
     place [device sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]] $cx $cy [expr {$sign > 0}]
     set near [expr {$cx - $sign * ($w / 2.0 - 1.425)}]
     set far [expr {$cx + $sign * ($w / 2.0 + 0.035)}]
-    via4_array [expr {min($far, $near)}] [expr {$cy - $l / 2.0 + 0.7}] \
-        [expr {max($far, $near)}] [expr {$cy + $l / 2.0 - 0.7}]
+    via4_array $far [expr {$cy - $l / 2.0 + 0.7}] $near [expr {$cy + $l / 2.0 - 0.7}]
     set xa [expr {$cx - $sign * ($w / 2.0 + 0.43)}]
     set xb [expr {-$sign * 2.3}]
     set ya [expr {$cy + $shift - 0.7}]
     set yb [expr {$cy + $shift + 0.7}]
-    rect m4 [expr {min($xa, $xb)}] $ya [expr {max($xa, $xb)}] $yb
-    via4_array [expr {min(-$sign * 1.12, $xb)}] $ya [expr {max(-$sign * 1.12, $xb)}] $yb
+    rect m4 $xa $ya $xb $yb
+    via4_array [expr {-$sign * 1.12}] $ya $xb $yb
 }
 
 # ------------------------------------------------------------------------------
@@ -511,7 +509,7 @@ foreach {sign x} [list -1 $xl 1 $xr] {
         [expr {max($x, $x + $sign * 2.6) + 0.3}] [expr {$cy + 2.1}]
     set xa [expr {$x + $sign * 0.9}]
     set xb [expr {$x + $sign * 2.9}]
-    via4_array [expr {min($xa, $xb)}] [expr {$cy - 0.2}] [expr {max($xa, $xb)}] [expr {$cy + 2.1}]
+    via4_array $xa [expr {$cy - 0.2}] $xb [expr {$cy + 2.1}]
 }
 
 dummy_tie 0 $cy $pair_w 0.15 $nf 0 -1
@@ -571,11 +569,9 @@ foreach {bit y} $bank_y {
         set yb [expr {$sign < 0 ? $y + $h - 0.5 : $y - 0.4}]
         set xa [expr {$sign * ($xe - 0.2)}]
         set xb [expr {$sign * ($gap - 0.8)}]
-        rect m2 [expr {min($xa, $xb)}] $ya [expr {max($xa, $xb)}] $yb
-        via_area 2 [expr {min($sign * ($xe + 0.7), $xb)}] [expr {$ya + 0.05}] \
-            [expr {max($sign * ($xe + 0.7), $xb)}] [expr {$yb - 0.05}]
-        rect m3 [expr {min($sign * ($xe + 0.6), $sign * ($gap + 0.5))}] [expr {$y - $h}] \
-            [expr {max($sign * ($xe + 0.6), $sign * ($gap + 0.5))}] [expr {$y + $h}]
+        rect m2 $xa $ya $xb $yb
+        via_area 2 [expr {$sign * ($xe + 0.7)}] [expr {$ya + 0.05}] $xb [expr {$yb - 0.05}]
+        rect m3 [expr {$sign * ($xe + 0.6)}] [expr {$y - $h}] [expr {$sign * ($gap + 0.5)}] [expr {$y + $h}]
     }
     foreach {net level} [list $p 1.5 $n -1.5] {
         set x [lane $net]
